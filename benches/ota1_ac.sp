@@ -1,0 +1,99 @@
+ota1 open-loop gain and noise in the integrator's p2 network
+.param ramp=1u
+.include benches/references.inc
+Vsupply vdd 0 {vdd}
+Iibias vdd ibias 10u
+
+* clocks held in p2 with v = 1
+Vp1 p1 0 0
+Vp1b p1b 0 {vdd}
+Vp2 p2 0 {vdd}
+Vp2b p2b 0 0
+Vp1d p1d 0 0
+Vp1db p1db 0 {vdd}
+Vp2d p2d 0 {vdd}
+Vp2db p2db 0 0
+Vs1 s1 0 0
+Vs1b s1b 0 {vdd}
+Vz1 z1 0 0
+Vz1b z1b 0 {vdd}
+Vfbp fbp 0 {vdd}
+Vfbpb fbpb 0 0
+Vfbn fbn 0 0
+Vfbnb fbnb 0 {vdd}
+Rt0 vss t0 1k
+Rt1 vss t1 1k
+Rt2 vss t2 1k
+Rt3 vss t3 1k
+Rt4 vss t4 1k
+Rt5 vss t5 1k
+Vvss vss 0 0
+
+* input at vcm through the source resistance; the signal enters on the references
+Rinp vcm inp 500
+Rinn vcm inn 500
+
+* the network loads the outputs as in p2, but its summing nodes are bench nodes,
+* so the amplifier is driven open loop at its own inputs
+Xota vip vin outp outn vcm ibias boost cmc p1 p1b p2 p2b vdd vss ota1
+Xsc inp inn refp refn vcm vcmi tpp tpn sump sumn outp outn p1 p1b p2 p2b s1 s1b z1 z1b fbp fbpb fbn fbnb vdd vss sc1
+Xtrim tpp tpn trimlo trimhi t0 t1 t2 t3 t4 t5 p1d p1db p2d p2db vdd vss trim
+Lsump vcmi sump 1e9
+Lsumn vcmi sumn 1e9
+
+* dc operating point: unity differential feedback and the level on cmc that centres the outputs,
+* both through large inductors that are open at the analysis frequencies
+Edm dm 0 outp outn 1
+Ldm dm dm_dc 1e9
+Cdm dm_dc 0 1
+Einp vip_dc vcmi dm_dc 0 -0.5
+Einn vin_dc vcmi dm_dc 0 0.5
+Vinp vip vip_dc dc 0 ac 0.5
+Vinn vin vin_dc dc 0 ac 0.5 180
+Vcmc cmc_dc 0 0.72
+Lcm cmc_dc cmc 1e9
+
+.control
+* step cmc up to the level that centres the outputs; sweeping only upwards makes
+* every operating point continue from the one below, because the open-loop common
+* mode has a second, latched solution above that level
+dc vcmc 0.3 1.3 5m
+let centre_error = (v(outp)+v(outn))/2 - v(vcm)
+let level = v(cmc_dc)
+let k = 0
+while centre_error[k] > 0
+  let k = k + 1
+end
+let bracket = level[k-1]
+set cmc_low = "$&bracket"
+let bracket = level[k]
+dc vcmc $cmc_low $&bracket 5u
+let centre_error = (v(outp)+v(outn))/2 - v(vcm)
+let level = v(cmc_dc)
+let k = 0
+while centre_error[k] > 0
+  let k = k + 1
+end
+let bracket = level[k-1] + (level[k] - level[k-1])*centre_error[k-1]/(centre_error[k-1] - centre_error[k])
+set cmc_level = "$&bracket"
+dc vcmc $cmc_low $cmc_level 5u
+alter @vcmc[dc] = $cmc_level
+op
+let out_cm_error_mv = 1000*abs((v(outp)+v(outn))/2 - v(vcm))
+let cmc_offset_mv = 1000*(v(cmc) - v(ibias))
+echo "out_cm_error_mv = $&out_cm_error_mv"
+echo "cmc_offset_mv = $&cmc_offset_mv"
+
+ac dec 20 1 1g
+let gain_db = db((v(outp)-v(outn))/(v(vip)-v(vin)))
+meas ac dc_gain_db find gain_db at=1
+meas ac ugf when gain_db=0
+let ugf_mhz = ugf/1e6
+echo "ugf_mhz = $&ugf_mhz"
+
+* amplifier input noise in band, from .noise: an estimate, since the switches are held
+noise v(outp,outn) vinp dec 20 10 19.5k
+let noise_in_uv = 1e6*inoise_total
+echo "noise_in_uv = $&noise_in_uv"
+.endc
+.end

@@ -1,0 +1,131 @@
+Design review
+=============
+
+The plan of the modulator was reviewed before any circuit existed, and a second
+review of the plan followed. Each case below held for the plan, and each is
+covered by a bench or a run of the project. Where the cover is not built yet,
+the item stands in ``signoff/pending``.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Trim capacitors with their top plates on the summing node deliver no net
+       charge in a cycle, because the node is a virtual ground in both phases.
+       Every trim code gives the same bitstream.
+     - blocks calibration
+     - The trim array sits on ``tpp`` behind the top-plate switches of ``sc1``
+       (vcmi in p1, summing node in p2), with a 504 fF dummy on ``tpn``.
+     - ``offset`` bench at codes 0, +1, -1, +16 and -32, row ``trim_step``
+       at every corner. The planted fault that moves the top plates back onto
+       the summing node is not built yet.
+   * - 2
+     - With the boost in the tail only, the first-stage common mode moves
+       during slewing and the falling output slews at the idle load current.
+     - blocks settling
+     - The rectified boost is mirrored into the tail and at half ratio into each
+       first-stage load, and into both second-stage sinks.
+     - ``integ1_step`` and ``integ2_step`` print ``settle_ns`` and
+       ``cm_excursion_mv`` at every corner. In the stretched steps of
+       ``integ1_step`` at ss_cold the falling output takes 12.0 and 26.5 ns
+       from 10 % to 90 %, the rising one 33.9 and 29.7 ns, read from the
+       waveform of one ``signoff sim`` run, so the sink side does not limit.
+   * - 3
+     - Phase margin checked in the p2 network only misses the hold phase,
+       where beta is near 0.9 and the next stage loads the output.
+     - costs margin
+     - The loop benches hold the clocks in p2 and again in p1, with the next
+       stage connected, and print the smaller margin.
+     - Rows ``pm_idle``, ``pm_boost`` and ``pm_cm`` of both amplifiers.
+   * - 4
+     - A two-pole loop at 50 degrees needs 133 ns to settle to 0.5 %.
+     - blocks settling
+     - Margins aimed at 65 degrees at idle in both phase networks.
+     - Row ``settle`` at every corner; the idle margins are printed by the loop
+       benches.
+   * - 5
+     - Regular-Vt transmission gates are nearly off at 0.9 V at ss and 1.62 V.
+     - blocks settling and function
+     - Low-Vt NMOS and wide low-Vt PMOS in every switch of ``sc1``, ``sc2``
+       and ``trim``.
+     - Row ``switch_ron`` (at most 1.3 kOhm) at every corner; ``make ron``
+       records every switch against level at ss_cold and ss_hot in
+       ``doc/switch_ron.txt``.
+   * - 6
+     - With its clocks stopped a switched-capacitor CMFB does not regulate, so
+       an ac operating point leaves the outputs at a rail.
+     - breaks the ac benches
+     - The ac and loop benches search the level of ``cmc`` that centres the
+       outputs and apply it through a 1 GH inductor, open at the analysis
+       frequencies.
+     - Rows ``cm_op_ota1`` and ``cm_op_ota2`` (at most 20 mV); the loop benches
+       print the same figure for every held phase.
+   * - 7
+     - At a gain of 0.5 the second integrator swings beyond the output range
+       for inputs above 0.8 FS.
+     - costs SNDR
+     - Cs2 = 0.25 pF and Ci2 = 1 pF, a gain of 0.25.
+     - ``sc2`` sizes; the model's clip level and the ``sndr`` row are not built
+       yet.
+   * - 8
+     - At the low-capacitance corner the trim reaches only 14.2 mV, so an
+       offset of 15 mV would be out of reach.
+     - costs margin
+     - The offset row is bounded at 14 mV.
+     - Row ``offset_untrimmed`` over 30 mismatch samples.
+   * - 9
+     - The offset estimate used the wrong mismatch coefficient for the pair.
+     - costs margin
+     - Regular-Vt pair at vcmi = 1.1 V, 32 um2 a device.
+     - Row ``offset_untrimmed``; sizing comments of ``ota1``. The 30 samples
+       at tt give -4.43 to +4.72 mV with a sigma of 2.51 mV, above the aim of
+       2 mV but well inside the row.
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A set trim bit moved from trimlo in p1 to trimhi in p2 adds -0.5 mV per
+       code, while a calibration that reads a positive average lowers the code.
+       The search then walks away from zero.
+     - blocks calibration
+     - A set magnitude bit is on trimhi while p1d is high and on trimlo
+       otherwise, the sign bit on trimhi while p2d is high, so code +1 adds
+       +0.5 mV. ``trim_step_mv`` is printed signed.
+     - Row ``trim_step`` requires a positive step at every corner. The
+       calibration logic and the model, which must use the same sign, are not
+       built yet.
+   * - 2
+     - The release ratio divided by the supply current of the zero-step cycles
+       of the same run. A bias latched in boost from start-up would be in
+       both, and the ratio would pass at 1.0.
+     - hides a latch
+     - The idle current comes from a second, balanced run at the same corner,
+       with inputs and references at vcm and the ``boost`` port held at vss.
+     - Rows ``release_ota1`` and ``release_ota2`` at every corner.
+   * - 3
+     - Settling was taken against the output at the end of the same 94 ns p2,
+       so a slow tail or doublet still moving there reads as settled.
+     - hides a settling miss
+     - Two further steps have p2 stretched to about 1 us; each is timed from
+       the rising edge of p2 against the end of its own long p2.
+     - Row ``settle`` at every corner; a test of the reduction shows a
+       doublet that passes in a 94 ns window and fails in a stretched one.

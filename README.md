@@ -1,0 +1,121 @@
+# libdsmon
+
+libdsmon is a second-order, single-bit, fully differential switched-capacitor
+delta-sigma modulator for on-die voltage and temperature monitors, on the
+SKY130 PDK at 1.8 V. It samples at 5 MHz with an oversampling ratio of 128,
+for a 19.5 kHz band and 72 dB of peak SNDR. Full scale is 0.5 V differential
+about vcm = 0.9 V. Both integrators use two-stage Miller OTAs whose tail current
+comes from a current-subtractor adaptive bias: they idle at a low current and
+boost it only while the input pair is unbalanced.
+
+```
+             +---------------------+        +---------------------+
+  inp ------>| integ1              |  x1p   | integ2              |  x2p   +-----------+
+  inn ------>|  sc1 + trim + ota1  |------->|  sc2 + ota2         |------->| quantizer |---+--> bit
+             |  Cs 1 pF, Ci 2 pF   |  x1n   |  Cs 0.25 pF, Ci 1 pF|  x2n   | StrongARM |   +--> bitb
+  t0..t5 --->|  6-bit trim         |------->|                     |------->| + SR latch|   |
+             +---------------------+        +---------------------+        +-----------+   |
+                 ^ refp/refn by bit             ^ refp/refn by bit               ^ p1       |
+                 |                              |                                |          |
+  clk, cal ----> phases: p1 p2 p1d p2d, s1 z1, fbp fbn (gated by bit) <----------+----------+
+```
+
+The loop is the Boser-Wooley arrangement of two delaying integrators with the
+one-bit DAC fed back to both:
+
+| Stage | Update | Capacitors |
+|---|---|---|
+| First integrator | x1[n+1] = x1[n] + 0.5 (u[n] - v[n]) | Cs = 1 pF, Ci = 2 pF |
+| Second integrator | x2[n+1] = x2[n] + 0.25 (x1[n] - v[n]) | Cs2 = 0.25 pF, Ci2 = 1 pF |
+| Quantizer | v[n] = sign(x2[n]) | |
+
+The trim array adds 0.5 mV of input-referred offset per step of its 6-bit
+two's-complement code (t5 is the sign), and a positive code raises the offset.
+
+## Cells
+
+| Cell | Contents |
+|---|---|
+| ota1 | NMOS pair, lvt PMOS loads, PMOS second stage with Miller Cc and nulling resistor, current-subtractor adaptive bias into tail, loads and second-stage sinks, switched-capacitor CMFB; 10 uA bias |
+| sc1 | Cs and Ci as 250 fF MiM units, lvt transmission gates, DAC, calibration short, top-plate switches |
+| trim | 8 fF unit array behind the top-plate switches of sc1, with a dummy on the other side |
+| ota2, sc2 | the same topologies at half the currents, Cs2 = 0.25 pF and Ci2 = 1 pF |
+| quantizer | StrongARM latch, isolation inverters and NAND SR latch, evaluating in p1 |
+| phases | non-overlapping clocks, delayed bottom-plate phases, gated DAC and calibration controls |
+
+The cells are hand-written SPICE subcircuits in `cells/`, on the PDK's
+devices, with the reasons for their sizes beside the devices. `levels/` holds
+the netlists above them (integ1, integ2 and dsmon), which the benches include.
+`benches/` holds the ngspice testbenches, and `model/` the Python that reduces
+their waveforms (sinc2 average, start-up count, supply power, settling and
+release ratio).
+
+## Results
+
+The figures below come from the schematic (no layout is drawn yet), from
+`signoff run signoff/dsmon.toml` as run by CI, and equal those of
+`signoff sim` of each bench at each corner. Each names the bench and corner
+of its worst case over the five corners (tt, ss_hot, ss_cold, ff_cold and
+ff_hot).
+
+| Row | Limit | Worst figure | Run |
+|---|---|---|---|
+| settle | at most 80 ns | 69.1 ns | integ1_step, ss_hot |
+| release_ota1 | at most 1.1 | 1.013 | integ1_step, ff_hot |
+| gain_ota1 | at least 60 dB | 70.7 dB | ota1_ac, ss_hot |
+| pm_idle_ota1 | at least 50 deg | 63.4 deg | integ1_loop, ff_hot |
+| pm_boost_ota1 | at least 50 deg | 68.0 deg | integ1_loop, ss_cold |
+| pm_cm_ota1 | at least 45 deg | 57.4 deg | integ1_loop, ff_hot |
+| release_ota2 | at most 1.1 | 1.013 | integ2_step, ff_hot |
+| gain_ota2 | at least 60 dB | 68.6 dB | ota2_ac, ss_hot |
+| pm_idle_ota2 | at least 50 deg | 60.7 deg | integ2_loop, ff_hot |
+| pm_boost_ota2 | at least 50 deg | 63.6 deg | integ2_loop, ff_hot |
+| pm_cm_ota2 | at least 45 deg | 60.1 deg | integ2_loop, ff_hot |
+| function_tt | at most 1 %FS | 0.059 %FS | modulator, tt |
+| function | at most 1 %FS | 0.107 %FS | modulator, ss_hot |
+| startup | at most 16 cycles | 3 cycles | modulator, every corner |
+| power | at most 800 uW, typical | 379 uW | modulator, tt |
+| power_stretch | at most 400 uW, typical | 379 uW | modulator, tt |
+| offset_untrimmed | within 14 mV, 30 samples | -4.43 to +4.72 mV | offset, tt, 30 mismatch samples |
+| switch_ron (own) | at most 1.3 kOhm | 1.14 kOhm | switch_ron, ss_cold |
+| cm_op_ota1 (own) | at most 20 mV | 1.5 mV | ota1_ac, ss_hot |
+| cm_op_ota2 (own) | at most 20 mV | 1.5 mV | ota2_ac, ff_cold |
+| trim_step (own) | 0.46 to 0.55 mV | 0.461 to 0.539 mV | offset, ff_hot and ss_hot |
+
+Rows not yet met or not yet built are listed, with their reasons, in
+`signoff/pending`, which CI prints. Among them are the real-number model,
+the SNDR and calibration benches, the calibration logic and its flow, the
+drawn first integrator and the planted faults. The design review of the plan
+is kept in `doc/design_review.rst`, and the failures met on the way in
+`doc/failures.rst`.
+
+## Running
+
+The project needs ngspice, Python 3 with numpy and pytest, the SKY130 PDK
+under `PDK_ROOT`, and `signoff`, the sign-off command of the machine, which
+runs the benches at every corner and judges each figure against its limit.
+Only a last line of SIGNOFF PASS from `signoff` is signed off. SIGNOFF OPEN
+means that every failure is on the pending list.
+
+| Command | Action |
+|---|---|
+| `make` | runs the modulator bench at the typical corner through `signoff sim` and prints its figures |
+| `make check` | runs the pytest tests, then `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, and fails on SIGNOFF FAIL or ERROR |
+
+The CPU time of each bench at tt, from single `signoff sim` runs:
+
+| Bench | CPU at tt |
+|---|---|
+| ota1_ac | 50 s |
+| ota2_ac | 15 s |
+| integ1_loop | 82 s |
+| integ2_loop | 51 s |
+| integ1_step (step run and balanced run) | 48 s |
+| integ2_step (step run and balanced run) | 30 s |
+| offset | 70 s a sample (2,181 s for the nominal run and 30 mismatch samples) |
+| modulator | 154 s of ngspice |
+| switch_ron | 1 s |
+
+`make ron` sweeps the on-resistance of every switch against the level it
+passes at ss_cold and ss_hot and writes `doc/switch_ron.txt`. `.ci/run`
+installs what CI needs and calls `make check`.
