@@ -7,6 +7,7 @@ import pytest
 
 from model.sinc2 import sample_bits, sinc2_average, sinc2_taps, startup_cycles, supply_power_uw
 from model.wavefile import WaveformError
+from waves import write_wrdata
 
 ROOT = Path(__file__).resolve().parents[1]
 PERIOD = 200e-9
@@ -23,14 +24,6 @@ def ideal_loop(u, cycles=144):
         bits.append(int(v > 0))
         x1, x2 = x1 + 0.5 * (u - v), x2 + 0.25 * (x1 - v)
     return np.array(bits)
-
-
-def write_wrdata(path, columns):
-    names = list(columns)
-    table = np.column_stack([columns[name] for name in names])
-    lines = [" " + "".join(f"{name:<16}" for name in names)]
-    lines += [" " + " ".join(f"{value: .8e}" for value in row) for row in table]
-    path.write_text("\n".join(lines) + "\n")
 
 
 def bit_waveform(time, bits, low=0.0, high=VDD):

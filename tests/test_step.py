@@ -7,6 +7,7 @@ import pytest
 
 from model.step import boost_ratio, phase_windows, release_ratio, settle_times, window_means
 from model.wavefile import WaveformError
+from waves import write_wrdata
 
 ROOT = Path(__file__).resolve().parents[1]
 NS = 1e-9
@@ -16,14 +17,6 @@ T_FIRST = 0.5e-6
 VDD = 1.8
 VCM = 0.9
 TOLERANCE = 2.5e-3
-
-
-def write_wrdata(path, columns):
-    names = list(columns)
-    table = np.column_stack([columns[name] for name in names])
-    lines = [" " + "".join(f"{name:<16}" for name in names)]
-    lines += [" " + " ".join(f"{value: .8e}" for value in row) for row in table]
-    path.write_text("\n".join(lines) + "\n")
 
 
 def pulses(time, edges):
