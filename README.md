@@ -80,7 +80,7 @@ ff_hot).
 | switch_ron (own) | at most 1.3 kOhm | 1.14 kOhm | switch_ron, ss_cold |
 | cm_op_ota1 (own) | at most 20 mV | 1.5 mV | ota1_ac, ss_hot |
 | cm_op_ota2 (own) | at most 20 mV | 1.5 mV | ota2_ac, ff_cold |
-| trim_step (own) | 0.46 to 0.55 mV | 0.461 to 0.539 mV | offset, ff_hot and ss_hot |
+| trim_step (own) | 0.46 to 0.55 mV | 0.4606 to 0.5389 mV | offset, ff_cold and ss_hot |
 
 Rows not yet met or not yet built are listed, with their reasons, in
 `signoff/pending`, which CI prints. Among them are the real-number model,
@@ -102,6 +102,7 @@ means that every failure is on the pending list.
 | `make` | runs the modulator bench at the typical corner through `signoff sim` and prints its figures |
 | `make check` | runs the pytest tests, then `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, and fails on SIGNOFF FAIL or ERROR |
 
+A whole CI run from a clean clone took 596 s on 8 cores (71 CPU minutes).
 The CPU time of each bench at tt, from single `signoff sim` runs:
 
 | Bench | CPU at tt |
