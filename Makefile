@@ -19,11 +19,16 @@ check: test layout signoff
 test:
 	$(PYTHON) -m pytest tests -q
 
-# every configuration runs whole; OPEN (all failures pending) passes, FAIL and ERROR stop the build
+# every configuration runs whole, side by side, and its log is printed when it ends; OPEN (all
+# failures pending) passes, FAIL and ERROR stop the build
 signoff:
-	@mkdir -p build; status=0; for config in $(CONFIGS); do \
-	  signoff run $$config | tee build/signoff-$$(basename $$config .toml).log || status=1; \
-	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
+	@mkdir -p build; status=0; pids=""; for config in $(CONFIGS); do \
+	  signoff run $$config > build/signoff-$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
+	  log=build/signoff-$$(basename $$config .toml).log; cat $$log; \
+	  tail -n 1 $$log | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status

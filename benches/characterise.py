@@ -4,6 +4,7 @@ import os
 import re
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -19,6 +20,11 @@ STEP_CYCLES = range(4, 12)
 RECORDED_CYCLES = 13
 IDLE_CYCLES = range(1, 4)
 IDLE_TAIL = 10e-9
+
+# three decks at a time; the modulator and sndr benches characterise the same corner, so each
+# deck's outputs are kept under build/decks and copied to the second bench
+WORKERS = 3
+CACHE = ROOT / "build" / "decks"
 
 # where no step boosts the bias to twice its idle current, the threshold is put above any
 # summing-node level, so the model slews at the idle rate
@@ -57,7 +63,7 @@ class Corner:
 
     def run(self, name, text):
         folder = self.folder / name
-        return folder, deck.run(folder, "run.sp", deck.compose(text, self.header, self.netlist), ROOT)
+        return folder, deck.run(folder, "run.sp", deck.compose(text, self.header, self.netlist), ROOT, CACHE)
 
 
 def bench_text(name):
@@ -171,11 +177,24 @@ def characterise(corner, trim=True, noise_term=True):
     """Every parameter of the model at this corner. Without trim the offset comes from code 0 alone and
     the trim weights are the nominal ones; without noise_term the noise is zero. A run at trim code 0
     with the model's noise off reads neither."""
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        jobs = {}
+        if noise_term:
+            jobs["noise"] = pool.submit(noise_estimate, corner)
+        for stage in (1, 2):
+            jobs[f"slewing{stage}"] = pool.submit(slewing, corner, stage)
+            jobs[f"amplifier{stage}"] = pool.submit(amplifier, corner, stage)
+            if stage == 1:
+                jobs["offsets"] = pool.submit(offsets, corner, blocks.TRIM_CODES if trim else (0,))
+        for stage in (1, 2):
+            jobs[f"loop{stage}"] = pool.submit(loop, corner, stage)
+        results = {name: job.result() for name, job in jobs.items()}
+
     values = {}
     for stage in (1, 2):
-        gain, clip = amplifier(corner, stage)
-        bandwidth, loop_db = loop(corner, stage)
-        idle_slew, boost_slew, threshold, phase = slewing(corner, stage)
+        gain, clip = results[f"amplifier{stage}"]
+        bandwidth, loop_db = results[f"loop{stage}"]
+        idle_slew, boost_slew, threshold, phase = results[f"slewing{stage}"]
         values.update({
             f"gain{stage}_db": gain,
             f"beta{stage}": blocks.feedback_factor(loop_db, gain),
@@ -188,13 +207,17 @@ def characterise(corner, trim=True, noise_term=True):
         if stage == 1:
             values["phase_ns"] = 1e9 * phase
     if trim:
-        offset, weights = blocks.trim_weights(offsets(corner))
+        offset, weights = blocks.trim_weights(results["offsets"])
         values.update({f"trim{bit}_mv": weight for bit, weight in enumerate(weights)})
     else:
-        offset = offsets(corner, (0,))[0]
+        offset = results["offsets"][0]
         values.update({f"trim{bit}_mv": blocks.NOMINAL[f"trim{bit}_mv"] for bit in range(6)})
     values["offset_mv"] = offset
-    values["noise_in_band_uv"] = noise_estimate(corner) if noise_term else 0.0
+    values["noise_in_band_uv"] = results["noise"] if noise_term else 0.0
+    reused = sorted(path.parent.name for path in corner.folder.glob(f"*/{deck.REUSED}"))
+    if reused:
+        print(f"note: the outputs of {', '.join(reused)} were copied from another bench's run of the same deck "
+              f"on the same header and cells, kept under {CACHE.relative_to(ROOT)}")
     return {name: values[name] for name in blocks.PARAMETERS}
 
 

@@ -114,10 +114,22 @@ foreach stage 1 2
   end
   let bracket = level[k-1]
   set cmc_low = "$&bracket"
-  * the fine sweep runs 0.5 mV past the coarse crossing, because its last point may fall
-  * just short of the coarse point where the error changed sign
+
+  * then 0.5 mV and 50 uV steps over the bracket that the sweep before found; each sweep runs
+  * one step past that bracket, because its last point may fall just short of the point where
+  * the error changed sign
   let bracket = level[k] + 0.5m
-  dc vcmc$stage $cmc_low $&bracket 50u
+  dc vcmc$stage $cmc_low $&bracket 0.5m
+  let centre_error = (v(outp$stage)+v(outn$stage))/2 - v(vcm)
+  let level = v(cmc{$stage}_dc)
+  let k = 0
+  while centre_error[k] > 0
+    let k = k + 1
+  end
+  let bracket = level[k-1]
+  set cmc_near = "$&bracket"
+  let bracket = level[k] + 50u
+  dc vcmc$stage $cmc_near $&bracket 50u
   let centre_error = (v(outp$stage)+v(outn$stage))/2 - v(vcm)
   let level = v(cmc{$stage}_dc)
   let k = 0
@@ -126,7 +138,7 @@ foreach stage 1 2
   end
   let bracket = level[k-1] + (level[k] - level[k-1])*centre_error[k-1]/(centre_error[k-1] - centre_error[k])
   set cmc_level = "$&bracket"
-  dc vcmc$stage $cmc_low $cmc_level 50u
+  dc vcmc$stage $cmc_near $cmc_level 50u
   alter @vcmc$stage[dc] = $cmc_level
 end
 

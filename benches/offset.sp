@@ -1,5 +1,5 @@
 offset of the first integrator with its input shorted, the dac alternating, at trim codes 0, +1, -1, +16 and -32
-.param ramp=0.2u period=200n start={ramp+6*period} reads=6 segment={(reads+1)*period}
+.param ramp=0.2u period=200n start={ramp+6*period} reads=4 segment={(reads+1)*period}
 .csparam first_read={start+period+0.45*period}
 .csparam read_span={reads*period}
 .csparam drift_cycles={reads}

@@ -46,6 +46,8 @@ Lcm cmc_dc cmc 1e9
 .control
 set worst_gain = 999
 set worst_cmc_offset = 0
+set coarse_low = 0.3
+set coarse_high = 1.3
 foreach point 0 1
   let output = $point*swing
   if $point = 0
@@ -58,7 +60,25 @@ foreach point 0 1
   * step cmc up to the level that centres the outputs; sweeping only upwards makes
   * every operating point continue from the one below, because the open-loop common
   * mode has a second, latched solution above that level
-  dc vcmc 0.3 1.3 5m
+  dc vcmc $coarse_low $coarse_high 5m
+  let centre_error = (v(outp)+v(outn))/2 - v(vcm)
+  let level = v(cmc_dc)
+  if centre_error[0] <= 0
+    echo "search: the outputs sit below vcm at the start of the cmc sweep, $coarse_low V"
+    quit 1
+  end
+  let k = 0
+  while centre_error[k] > 0
+    let k = k + 1
+  end
+  let bracket = level[k-1]
+  set cmc_low = "$&bracket"
+
+  * then 0.5 mV and 50 uV steps over the bracket that the sweep before found; each sweep runs
+  * one step past that bracket, because its last point may fall just short of the point where
+  * the error changed sign
+  let bracket = level[k] + 0.5m
+  dc vcmc $cmc_low $&bracket 0.5m
   let centre_error = (v(outp)+v(outn))/2 - v(vcm)
   let level = v(cmc_dc)
   let k = 0
@@ -66,11 +86,9 @@ foreach point 0 1
     let k = k + 1
   end
   let bracket = level[k-1]
-  set cmc_low = "$&bracket"
-  * the fine sweep runs 0.5 mV past the coarse crossing, because its last point may fall
-  * just short of the coarse point where the error changed sign
-  let bracket = level[k] + 0.5m
-  dc vcmc $cmc_low $&bracket 50u
+  set cmc_near = "$&bracket"
+  let bracket = level[k] + 50u
+  dc vcmc $cmc_near $&bracket 50u
   let centre_error = (v(outp)+v(outn))/2 - v(vcm)
   let level = v(cmc_dc)
   let k = 0
@@ -79,7 +97,7 @@ foreach point 0 1
   end
   let bracket = level[k-1] + (level[k] - level[k-1])*centre_error[k-1]/(centre_error[k-1] - centre_error[k])
   set cmc_level = "$&bracket"
-  dc vcmc $cmc_low $cmc_level 50u
+  dc vcmc $cmc_near $cmc_level 50u
   alter @vcmc[dc] = $cmc_level
   op
   let out_diff = v(outp) - v(outn)
@@ -102,6 +120,13 @@ foreach point 0 1
     meas ac ugf when gain=0
     let ugf_mhz = ugf/1e6
     echo "ugf_mhz = $&ugf_mhz"
+
+    * the swing moves the centring level by far less than 25 mV, and a coarse sweep from far
+    * below it converges slowly with the outputs at the rails
+    let bound = $cmc_level - 25m
+    set coarse_low = "$&bound"
+    let bound = $cmc_level + 25m
+    set coarse_high = "$&bound"
   end
 end
 

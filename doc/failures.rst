@@ -257,6 +257,23 @@ Settle row of the drawn integrator judged on the schematic
    the modulator configuration. On the extracted core the row reads 57.9 to
    71.6 ns, against 42 to 62 ns on the schematic.
 
+CI run time of 49 minutes
+   From a clean clone of commit fe6ee08, CI took 49 min on 8 cores (277 CPU
+   minutes). At the peak-swing point the ``cmc`` search swept from 0.3 V with
+   the outputs near the rails, at about 330 Newton iterations a point, and its
+   fine sweeps held 110 points each. The peak-swing sweep now starts 25 mV
+   under the centre's level, and each bracket is narrowed in 0.5 mV and then
+   50 uV steps. ``ota1_ac`` gives the same gain and ``cmc`` offset (73.041 dB
+   and 7.8085 mV at tt, 69.118 dB and 10.966 mV at ff_hot) in 19 s of CPU
+   instead of 100 s, and ``noise`` at ss_cold the same 26.164 uV. The
+   modulator, sndr and characterisation benches each characterised the
+   blocks at the same corner, so a characterisation deck's outputs are now
+   kept under build/decks, keyed by the sha256 of the deck and of every file
+   it includes, and copied to the next bench that runs the same deck; three
+   decks run at a time. The offset bench reads four cycles a code instead of
+   six, which moves trim_step by less than 0.4 uV (0.50607 against
+   0.50644 mV at tt, 0.547472 against 0.547467 mV at ss_hot).
+
 Model and logic
 ---------------
 
