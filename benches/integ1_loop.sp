@@ -102,10 +102,22 @@ foreach phase 2 1
     end
     let bracket = level[k-1]
     set cmc_low = "$&bracket"
-    * the fine sweep runs 0.5 mV past the coarse crossing, because its last point may fall
-    * just short of the coarse point where the error changed sign
+
+    * then 0.5 mV and 50 uV steps over the bracket that the sweep before found; each sweep runs
+    * one step past that bracket, because its last point may fall just short of the point where
+    * the error changed sign
     let bracket = level[k] + 0.5m
-    dc vcmc $cmc_low $&bracket 50u
+    dc vcmc $cmc_low $&bracket 0.5m
+    let centre_error = (v(outp)+v(outn))/2 - v(vcm)
+    let level = v(cmc_dc)
+    let k = 0
+    while centre_error[k] > 0
+      let k = k + 1
+    end
+    let bracket = level[k-1]
+    set cmc_near = "$&bracket"
+    let bracket = level[k] + 50u
+    dc vcmc $cmc_near $&bracket 50u
     let centre_error = (v(outp)+v(outn))/2 - v(vcm)
     let level = v(cmc_dc)
     let k = 0
@@ -114,7 +126,7 @@ foreach phase 2 1
     end
     let bracket = level[k-1] + (level[k] - level[k-1])*centre_error[k-1]/(centre_error[k-1] - centre_error[k])
     set cmc_level = "$&bracket"
-    dc vcmc $cmc_low $cmc_level 50u
+    dc vcmc $cmc_near $cmc_level 50u
     alter @vcmc[dc] = $cmc_level
     op
     let cm_error = 1000*abs((v(outp)+v(outn))/2 - v(vcm))
