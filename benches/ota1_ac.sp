@@ -52,7 +52,8 @@ Einp vip_dc vcmi dm_dc 0 -0.5
 Einn vin_dc vcmi dm_dc 0 0.5
 Vinp vip vip_dc dc 0 ac 0.5
 Vinn vin vin_dc dc 0 ac 0.5 180
-Vcmc cmc_dc 0 0.72
+Vcmc cmc_coarse 0 0.72
+Vcmf cmc_dc cmc_coarse 0
 Lcm cmc_dc cmc 1e9
 
 .control
@@ -72,6 +73,7 @@ foreach point 0 1
   * step cmc up to the level that centres the outputs; sweeping only upwards makes
   * every operating point continue from the one below, because the open-loop common
   * mode has a second, latched solution above that level
+  alter @vcmf[dc] = 0
   dc vcmc $coarse_low $coarse_high 5m
   let centre_error = (v(outp)+v(outn))/2 - v(vcm)
   let level = v(cmc_dc)
@@ -85,33 +87,58 @@ foreach point 0 1
   end
   let bracket = level[k-1]
   set cmc_low = "$&bracket"
+  let bracket = level[k] - level[k-1] + 0.5m
+  set fine_high = "$&bracket"
 
-  * then 0.5 mV and 50 uV steps over the bracket that the sweep before found; each sweep runs
-  * one step past that bracket, because its last point may fall just short of the point where
-  * the error changed sign
-  let bracket = level[k] + 0.5m
-  dc vcmc $cmc_low $&bracket 0.5m
+  * The rest of the search steps vcmf, in series with vcmc, because a level passed through a
+  * string keeps only six digits, 1 uV at vcmc, which can leave the outputs tens of mV off vcm
+  * at the peak swing. 0.5 mV and then 50 uV steps each run one step past the bracket that the
+  * sweep before found, because its last point may fall just short of the point where the
+  * error changed sign. Halving then brings the bracket under 0.1 uV.
+  alter @vcmc[dc] = $cmc_low
+  dc vcmf 0 $fine_high 0.5m
   let centre_error = (v(outp)+v(outn))/2 - v(vcm)
-  let level = v(cmc_dc)
+  let level = v(cmc_dc) - v(cmc_coarse)
   let k = 0
   while centre_error[k] > 0
     let k = k + 1
   end
   let bracket = level[k-1]
-  set cmc_near = "$&bracket"
+  set fine_near = "$&bracket"
   let bracket = level[k] + 50u
-  dc vcmc $cmc_near $&bracket 50u
+  dc vcmf $fine_near $&bracket 50u
   let centre_error = (v(outp)+v(outn))/2 - v(vcm)
-  let level = v(cmc_dc)
+  let level = v(cmc_dc) - v(cmc_coarse)
   let k = 0
   while centre_error[k] > 0
     let k = k + 1
   end
-  let bracket = level[k-1] + (level[k] - level[k-1])*centre_error[k-1]/(centre_error[k-1] - centre_error[k])
-  set cmc_level = "$&bracket"
-  dc vcmc $cmc_near $cmc_level 50u
-  alter @vcmc[dc] = $cmc_level
+  let bracket = level[k-1]
+  set fine_low = "$&bracket"
+  let bracket = level[k]
+  set fine_high = "$&bracket"
+  foreach halving 1 2 3 4 5 6 7 8 9 10
+    let middle = ($fine_low + $fine_high)/2
+    set fine_middle = "$&middle"
+    let width = $fine_middle - $fine_low
+    dc vcmf $fine_low $fine_middle $&width
+    let last = length(v(outp)) - 1
+    let centre_error = (v(outp)[last]+v(outn)[last])/2 - v(vcm)[last]
+    if centre_error > 0
+      set fine_low = "$fine_middle"
+    else
+      set fine_high = "$fine_middle"
+    end
+  end
+  dc vcmf $fine_near $fine_low 50u
+  alter @vcmf[dc] = $fine_low
   op
+  let out_cm = 1000*((v(outp)+v(outn))/2 - v(vcm))
+  echo "out_cm_{$name}_mv = $&out_cm"
+  if abs(out_cm) > 5
+    echo "search: the outputs sit $&out_cm mV from vcm at the level found"
+    quit 1
+  end
   let out_diff = v(outp) - v(outn)
   let cmc_offset = 1000*(v(cmc) - v(ibias))
   echo "out_diff_{$name}_v = $&out_diff"
@@ -135,9 +162,9 @@ foreach point 0 1
 
     * the swing moves the centring level by far less than 25 mV, and a coarse sweep from far
     * below it converges slowly with the outputs at the rails
-    let bound = $cmc_level - 25m
+    let bound = $cmc_low + $fine_low - 25m
     set coarse_low = "$&bound"
-    let bound = $cmc_level + 25m
+    let bound = $cmc_low + $fine_low + 25m
     set coarse_high = "$&bound"
   end
 end

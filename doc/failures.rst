@@ -274,6 +274,19 @@ CI run time of 49 minutes
    six, which moves trim_step by less than 0.4 uV (0.50607 against
    0.50644 mV at tt, 0.547472 against 0.547467 mV at ss_hot).
 
+Gain at the peak swing read with the outputs off vcm
+   After the ``cmc`` search was narrowed, ``ota1_ac`` at ss_hot read 68.58 dB
+   at the peak swing in the CI run of commit a38677a, against 67.00 dB before,
+   with the centring levels 19 uV apart. Every level passed from one analysis
+   to the next through a string keeps six digits, 1 uV at ``vcmc``, and at the
+   peak swing 1 uV of ``cmc`` moves the output common mode by tens of mV (a
+   copy of the deck printed 40 mV off vcm). The fine search now steps a second
+   source in series with ``vcmc``, whose small values keep their digits, and
+   halves the last 50 uV bracket ten times. The ac benches print the outputs'
+   common-mode error at each point (``out_cm_centre_mv``, ``out_cm_swing_mv``,
+   under 0.12 mV at tt and ss_hot) and stop when it exceeds 5 mV. ``ota1_ac``
+   at ss_hot then reads 67.18 dB.
+
 Model and logic
 ---------------
 
