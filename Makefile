@@ -85,6 +85,8 @@ records:
 	@mkdir -p build
 	signoff sim signoff/dsmon.toml calibration --corner tt --samples 100 -j 8 \
 	  --out build/records > build/records.log; status=$$?; cat build/records.log; exit $$status
+	signoff sim records/dsmon.toml sndr_long --samples 0 -j 5 \
+	  --out build/records_sndr > build/records_sndr.log; status=$$?; cat build/records_sndr.log; exit $$status
 
 clean:
 	rm -rf build

@@ -23,6 +23,12 @@ TONE_CYCLES = 61
 
 LEVELS_DBFS = [-60, -50, -40, -30, -20, -14, -10, -8, -7, -6, -5, -4, -3, -2, -1, 0]
 
+# the longer record, outside CI: four times the cycles with the tone at 4.67 kHz, and levels
+# from -90 dBFS in 5 dB steps, then in 1 dB steps from -20 dBFS
+LONG_CYCLES = 2 ** 18
+LONG_TONE_CYCLES = 245
+LONG_LEVELS_DBFS = list(range(-90, -20, 5)) + list(range(-20, 1))
+
 
 class BenchError(Exception):
     pass
@@ -59,26 +65,26 @@ def characterise(folder):
     return params
 
 
-def sweep(folder, model, params):
+def sweep(folder, model, params, levels=LEVELS_DBFS, cycles=CYCLES, tone_cycles=TONE_CYCLES):
     vvp = folder / "sndr_tb.vvp"
     log = folder / "model.log"
     log.unlink(missing_ok=True)
     run(["iverilog", "-g2012", "-o", vvp, ROOT / "benches" / "sndr_tb.sv", model], log, "iverilog")
 
     rows = []
-    for index, level in enumerate(LEVELS_DBFS):
+    for index, level in enumerate(levels):
         bits = folder / f"bits_{index:02d}.txt"
         bits.unlink(missing_ok=True)
         side = FULL_SCALE / 2 * 10 ** (level / 20)
-        run(["vvp", "-n", vvp, f"+amplitude={side:.9g}", f"+cycles={CYCLES}", f"+settle={SETTLE}",
-             f"+tone_cycles={TONE_CYCLES}", f"+bits={bits}", f"+dsmon_params={params}",
+        run(["vvp", "-n", vvp, f"+amplitude={side:.9g}", f"+cycles={cycles}", f"+settle={SETTLE}",
+             f"+tone_cycles={tone_cycles}", f"+bits={bits}", f"+dsmon_params={params}",
              f"+dsmon_seed={SEED + index}", "+dsmon_noise=1"], log, f"the model at {level} dBFS")
 
         values = sndr.bipolar(sndr.read_bits(bits))
-        result = sndr.measure(values, tone_bin=TONE_CYCLES)
+        result = sndr.measure(values, tone_bin=tone_cycles)
         rows.append({"input_dbfs": level, "sndr_db": round(result.sndr_db, 2),
                      "signal_dbfs": round(result.signal_dbfs, 3), "bits": bits.name,
-                     "sine_fs": sndr.sine_amplitude(values, TONE_CYCLES)})
+                     "sine_fs": sndr.sine_amplitude(values, tone_cycles)})
     return rows
 
 
@@ -98,7 +104,11 @@ def figure_name(level):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="benches/sndr.py")
     parser.add_argument("--model", type=Path, default=ROOT / "model" / "dsmon_model.sv")
+    parser.add_argument("--long", action="store_true",
+                        help=f"{LONG_CYCLES} cycles a level over {len(LONG_LEVELS_DBFS)} levels, for the records")
     args = parser.parse_args(argv)
+    levels = LONG_LEVELS_DBFS if args.long else LEVELS_DBFS
+    cycles, tone_cycles = (LONG_CYCLES, LONG_TONE_CYCLES) if args.long else (CYCLES, TONE_CYCLES)
 
     try:
         if "SIGNOFF_DIR" not in os.environ:
@@ -110,13 +120,13 @@ def main(argv=None):
         start = children_cpu()
         params = characterise(folder)
         middle = children_cpu()
-        rows = sweep(folder, args.model.resolve(), params)
+        rows = sweep(folder, args.model.resolve(), params, levels, cycles, tone_cycles)
         end = children_cpu()
 
         table = [{name: row[name] for name in sndr.SWEEP_COLUMNS} for row in rows]
         sndr.write_sweep(folder / "sndr_sweep.csv", table)
         peak, peak_level = sndr.peak_sndr([row["input_dbfs"] for row in rows], [row["sndr_db"] for row in rows])
-        check_scale(rows[LEVELS_DBFS.index(peak_level)])
+        check_scale(rows[levels.index(peak_level)])
     except (BenchError, ValueError, OSError) as error:
         print(f"sndr: {error}", file=sys.stderr)
         return 1

@@ -185,7 +185,7 @@ means that every failure is on the pending list.
 | `make layout-png` | draws the layout views in `doc/` from the GDS with KLayout |
 | `make crossings` | runs each block's benches at the four crossings of the specification's ranges that the five corners leave out (outside CI, recorded in `doc/crossings.rst`) |
 | `make plots` | runs the sndr and integ1_step benches at tt and draws `doc/sndr_sweep.png`, `doc/spectrum.png` and `doc/integ1_step.png` |
-| `make records` | runs the calibration bench over 100 mismatch samples at tt (outside CI, recorded in `doc/records.rst`) |
+| `make records` | runs the calibration bench over 100 mismatch samples at tt, and the sndr bench on a record four times longer over 35 levels at every corner (outside CI, recorded in `doc/records.rst`) |
 | `make datasheet` | writes `doc/datasheet.rst` from the signoff runs in `build/signoff/dsmon/` and `build/signoff/integ1/` (`RUN=` and `INTEG1_RUN=` name others), after drawing the three plots above from the first run; it fails, naming every missing figure or file, rather than leave a blank |
 
 The CI run of commit fe6ee08 from a clean clone took 49 min on 8 cores
