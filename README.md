@@ -180,7 +180,7 @@ means that every failure is on the pending list.
 | Command | Action |
 |---|---|
 | `make` | runs the modulator bench at the typical corner through `signoff sim` and prints its figures; it fails only when the run prints none |
-| `make check` | runs the pytest tests, draws the layout, then runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, and fails on SIGNOFF FAIL or ERROR |
+| `make check` | runs the pytest tests, draws the layout, then runs `signoff run` on every configuration in `signoff/` side by side, prints `signoff/pending`, and fails on SIGNOFF FAIL or ERROR |
 | `make layout` | draws `ota1` and `sc1` with Magic into `build/layout/` |
 | `make layout-png` | draws the layout views in `doc/` from the GDS with KLayout |
 | `make crossings` | runs each block's benches at the four crossings of the specification's ranges that the five corners leave out (outside CI, recorded in `doc/crossings.rst`) |
