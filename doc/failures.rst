@@ -272,7 +272,9 @@ CI run time of 49 minutes
    it includes, and copied to the next bench that runs the same deck; three
    decks run at a time. The offset bench reads four cycles a code instead of
    six, which moves trim_step by less than 0.4 uV (0.50607 against
-   0.50644 mV at tt, 0.547472 against 0.547467 mV at ss_hot).
+   0.50644 mV at tt, 0.547472 against 0.547467 mV at ss_hot). The two
+   configurations now run side by side. CI from a clean clone of commit
+   817fe10 took 25 min.
 
 Gain at the peak swing read with the outputs off vcm
    After the ``cmc`` search was narrowed, ``ota1_ac`` at ss_hot read 68.58 dB

@@ -102,6 +102,6 @@ range from full scale down to the level at which SNDR falls to 0 dB.
      - 80.7 dB
 
 Every corner meets the 72 dB row with 4 dB or more to spare, and at each
-corner the peak lies within 0.3 dB of the one that the shorter record gave in
-the CI run of commit a38677a. No corner reaches the 80 dB stretch row. Above
+corner the peak lies within 0.35 dB of the one that the shorter record gave
+in the CI run of commit 817fe10. No corner reaches the 80 dB stretch row. Above
 -3 dBFS the loop overloads, and SNDR falls to about 48 dB at full scale.

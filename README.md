@@ -91,7 +91,10 @@ loop equations, and `model/README.md` lists its parameters. The
 on the extracted core, and writes the file that the model reads. The
 modulator bench runs the model beside the transistors for
 `model_agreement_pct_fs`, and the `sndr` bench sweeps the input level with
-the model's noise on.
+the model's noise on. The three benches run the same decks at a corner, so
+the outputs of each are kept under `build/decks`, keyed by the sha256 of the
+deck and of the files that it includes, and the next bench to run that deck
+copies them and says so in a note.
 
 `rtl/dsmon_cal.sv` is the start-up calibration. After reset it holds cal
 high, filters the bitstream with a sinc2 over 1,024 cycles for each trial
@@ -117,7 +120,7 @@ weights that each mismatch sample gives on transistors.
 
 ## Results
 
-The figures below come from the CI run of commit fe6ee08 from a clean clone
+The figures below come from the CI run of commit 817fe10 from a clean clone
 (`signoff run` of both configurations, SIGNOFF PASS for each). Each is the
 worst over the five corners (tt, ss_hot, ss_cold, ff_cold and ff_hot) or the
 mismatch samples of its row, with the bench and where it fell. Transistor
@@ -130,12 +133,12 @@ parameters at each corner.
 |---|---|---|---|
 | settle | at most 80 ns | 71.6 ns | integ1_step, ff_hot (dsmon and integ1) |
 | release_ota1 | at most 1.1 | 1.016 | integ1_step, ss_hot |
-| gain_ota1 | at least 60 dB | 67.0 dB | ota1_ac, ss_hot |
+| gain_ota1 | at least 60 dB | 67.2 dB | ota1_ac, ss_hot |
 | pm_idle_ota1 | at least 50 deg | 59.0 deg | integ1_loop, ff_hot |
 | pm_boost_ota1 | at least 50 deg | 59.5 deg | integ1_loop, ff_hot |
 | pm_cm_ota1 | at least 45 deg | 63.9 deg | integ1_loop, ff_hot |
 | release_ota2 | at most 1.1 | 1.008 | integ2_step, ss_hot |
-| gain_ota2 | at least 60 dB | 65.9 dB | ota2_ac, ss_hot |
+| gain_ota2 | at least 60 dB | 66.0 dB | ota2_ac, ss_hot |
 | pm_idle_ota2 | at least 50 deg | 60.2 deg | integ2_loop, ff_hot |
 | pm_boost_ota2 | at least 50 deg | 61.9 deg | integ2_loop, ff_hot |
 | pm_cm_ota2 | at least 45 deg | 59.6 deg | integ2_loop, ff_hot |
@@ -144,10 +147,10 @@ parameters at each corner.
 | startup | at most 16 cycles | 3 cycles | modulator, tt |
 | power | at most 800 uW, typical | 383 uW | modulator, tt |
 | power_stretch | at most 400 uW, typical | 383 uW | modulator, tt |
-| offset_untrimmed | within 14 mV, 30 samples | -3.00 to +1.59 mV | offset, tt |
+| offset_untrimmed | within 14 mV, 30 samples | -3.01 to +1.57 mV | offset, tt |
 | agreement | at most 0.5 %FS | 0.098 %FS | modulator with the model, ss_hot |
-| sndr | at least 72 dB | 75.9 dB | sndr (model), ss_hot |
-| sndr_stretch | at least 80 dB | 75.9 dB, open | sndr (model), ss_hot |
+| sndr | at least 72 dB | 76.0 dB | sndr (model), ss_hot |
+| sndr_stretch | at least 80 dB | 76.0 dB, open | sndr (model), ss_hot |
 | offset_calibrated | at most 0.6 mV, 30 samples | 0.237 mV | calibration (transistors, logic and model), tt |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0 and 0 | calibration_logic (RTL) |
 | flow_setup_slow, flow_hold_slow | at least 0 ns | 140.3 and 1.006 ns | calibration_flow (routed) |
@@ -155,11 +158,11 @@ parameters at each corner.
 | flow_route, flow_antenna | no violation | 0 and 0 | calibration_flow (routed) |
 | switch_ron (own) | at most 1.3 kOhm | 1.14 kOhm | switch_ron, ss_cold |
 | cm_op_ota1, cm_op_ota2 (own) | at most 20 mV | 11.0 and 17.0 mV | ota1_ac and ota2_ac, ff_hot |
-| trim_step (own) | 0.46 to 0.55 mV | 0.465 to 0.548 mV | offset, ff_hot and ss_hot |
+| trim_step (own) | 0.46 to 0.55 mV | 0.466 to 0.548 mV | offset, ff_hot and ss_hot |
 | noise_budget (own, stretch) | at most 25 uV | 31.6 uV, open | noise, ff_hot |
 | release_ota1_mismatch, release_ota2_mismatch (own) | at most 1.1, 8 samples | 1.067 and 1.052 | integ1_step and integ2_step, tt |
 | cm_op_ota1_mismatch, cm_op_ota2_mismatch (own) | at most 20 mV, 8 samples | 12.0 and 19.9 mV | ota1_ac and ota2_ac, tt |
-| model_sign_weight (own) | -17.6 to -14.72 mV | -16.18 mV | characterisation, tt |
+| model_sign_weight (own) | -17.6 to -14.72 mV | -16.20 mV | characterisation, tt |
 
 The four planted faults (the trim top plates on the summing nodes, the trim
 sign bit on the wrong phase, an inverted calibration search and a unit
@@ -188,22 +191,23 @@ means that every failure is on the pending list.
 | `make records` | runs the calibration bench over 100 mismatch samples at tt, and the sndr bench on a record four times longer over 35 levels at every corner (outside CI, recorded in `doc/records.rst`) |
 | `make datasheet` | writes `doc/datasheet.rst` from the signoff runs in `build/signoff/dsmon/` and `build/signoff/integ1/` (`RUN=` and `INTEG1_RUN=` name others), after drawing the three plots above from the first run; it fails, naming every missing figure or file, rather than leave a blank |
 
-The CI run of commit fe6ee08 from a clean clone took 49 min on 8 cores
-(277 CPU minutes), against the 30 minutes aimed at, which `signoff/pending`
-keeps open. Its parts, on the extracted core under the load of the whole run:
+The CI run of commit 817fe10 from a clean clone, with an empty HOME, took
+25 min on 8 cores. Of that, the rows of the dsmon configuration took 1,333 s
+and its faults 145 s, while the integ1 configuration ran beside them. Its
+parts at tt, on the extracted core under the load of the whole run:
 
 | Bench | Time at tt |
 |---|---|
-| ota1_ac, ota2_ac | 109 s and 28 s, wall |
-| integ1_loop, integ2_loop | 116 s and 20 s, wall |
-| integ1_step, integ2_step (step run and balanced run) | 113 s and 35 s, wall |
-| offset | 80 s a run, wall, for the nominal run and each of 30 mismatch samples |
-| noise | 121 s, wall |
-| modulator | 328 s of ngspice, then 341 s for the characterisation and the model |
-| sndr | 437 s for the characterisation, 26 s for the model sweep |
-| calibration | 50 s of ngspice a sample, and under 1 s of Icarus |
-| characterisation | 452 s |
-| calibration_flow | about 2.5 min of OpenROAD flow |
+| ota1_ac, ota2_ac | 51 s and 7 s, wall |
+| integ1_loop, integ2_loop | 140 s and 11 s, wall |
+| integ1_step, integ2_step (step run and balanced run) | 186 s and 43 s, wall |
+| offset | 69 s a mismatch sample on average, wall |
+| noise | 82 s, wall |
+| modulator | 233 s of ngspice CPU, then 301 s for the characterisation and the model |
+| sndr | 79 s for the characterisation (its noise deck, the others copied), 23 s for the model sweep |
+| calibration | 39 s of ngspice CPU a sample, and under 1 s of Icarus |
+| characterisation | 64 s of CPU (the offset deck at seven codes, the others copied) |
+| calibration_flow | 112 s of OpenROAD flow, wall |
 
 `make ron` sweeps the on-resistance of every switch against the level it
 passes at ss_cold and ss_hot and writes `doc/switch_ron.txt`. `.ci/run`
