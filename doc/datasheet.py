@@ -283,8 +283,9 @@ def result_rows(config, run, problems):
             view = "model"
         else:
             view = VIEWS.get(bench, NETLISTS[entry["netlist"]])
-            if view == "schematic" and drawn_cells(run, bench):
-                view = f"extracted {', '.join(drawn_cells(run, bench))}"
+            drawn = drawn_cells(run, bench) if view == "schematic" else []
+            if drawn:
+                view = f"extracted {', '.join(drawn)}"
         unit = f" {entry['unit']}" if entry["unit"] else ""
         rows.append([spec["name"], limit_text(spec), entry["value"] + unit, where, view, status,
                      f"{bench}, {run.name}"])

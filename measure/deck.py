@@ -1,5 +1,6 @@
 """Runs the project's decks with edited lines, through the corner's header and netlist."""
 import fcntl
+import functools
 import hashlib
 import math
 import os
@@ -133,14 +134,9 @@ def resolve(name, base, folder, root):
     return None
 
 
-_VERSION = []
-
-
+@functools.cache
 def simulator_version():
-    if not _VERSION:
-        result = subprocess.run(["ngspice", "-v"], capture_output=True, text=True)
-        _VERSION.append(result.stdout)
-    return _VERSION[0]
+    return subprocess.run(["ngspice", "-v"], capture_output=True, text=True).stdout
 
 
 def figures(log, names):
