@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # signoff sim also judges every row of the bench, so its status is not the run's: the run worked
 # when the bench printed its figures
-all:
+all: layout
 	@rm -rf build/sim/main
 	-signoff sim signoff/dsmon.toml modulator --corner tt --out build/sim/main
 	@for row in function_tt startup power; do \

@@ -21,10 +21,8 @@ RECORDED_CYCLES = 13
 IDLE_CYCLES = range(1, 4)
 IDLE_TAIL = 10e-9
 
-# three decks at a time; the modulator and sndr benches characterise the same corner, so each
-# deck's outputs are kept under build/decks and copied to the second bench
-WORKERS = 3
-CACHE = ROOT / "build" / "decks"
+# decks run side by side, each on one ngspice thread
+WORKERS = int(os.environ.get("DSMON_JOBS", "3"))
 
 # where no step boosts the bias to twice its idle current, the threshold is put above any
 # summing-node level, so the model slews at the idle rate
@@ -63,7 +61,7 @@ class Corner:
 
     def run(self, name, text):
         folder = self.folder / name
-        return folder, deck.run(folder, "run.sp", deck.compose(text, self.header, self.netlist), ROOT, CACHE)
+        return folder, deck.run(folder, "run.sp", deck.compose(text, self.header, self.netlist), ROOT)
 
 
 def bench_text(name):
@@ -214,10 +212,6 @@ def characterise(corner, trim=True, noise_term=True):
         values.update({f"trim{bit}_mv": blocks.NOMINAL[f"trim{bit}_mv"] for bit in range(6)})
     values["offset_mv"] = offset
     values["noise_in_band_uv"] = results["noise"] if noise_term else 0.0
-    reused = sorted(path.parent.name for path in corner.folder.glob(f"*/{deck.REUSED}"))
-    if reused:
-        print(f"note: the outputs of {', '.join(reused)} were copied from another bench's run of the same deck "
-              f"on the same header and cells, kept under {CACHE.relative_to(ROOT)}")
     return {name: values[name] for name in blocks.PARAMETERS}
 
 

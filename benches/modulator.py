@@ -40,20 +40,29 @@ def main():
         "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
         f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
 
+    # the transistor run goes beside the characterisation, which reads its own decks
     data = folder / "modulator.dat"
     data.unlink(missing_ok=True)
     with open(folder / "run.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        transistor_run = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                                          stderr=subprocess.STDOUT)
+    try:
+        values = characterise.characterise(characterise.Corner(), trim=False, noise_term=False)
+    except (deck.DeckError, ValueError, OSError) as error:
+        transistor_run.wait()
+        print(f"modulator: characterisation: {error}", file=sys.stderr)
+        return 1
+    returncode = transistor_run.wait()
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    if result.returncode != 0 or not data.exists():
-        print(f"modulator: ngspice failed (exit {result.returncode}); see {folder / 'run.log'}", file=sys.stderr)
+    if returncode != 0 or not data.exists():
+        print(f"modulator: ngspice failed (exit {returncode}); see {folder / 'run.log'}", file=sys.stderr)
         return 1
 
     status = sinc2.main([
         "--data", str(data), "--vdd", str(vdd), "--first-edge", str(RAMP), "--period", str(PERIOD),
         "--cycles", str(CYCLES), "--settle", str(SETTLE), "--input", str(INPUT_FS), "--vcm", str(VCM),
         "--tolerance", str(STARTUP_TOLERANCE)])
-    print(f"ngspice_cpu_s = {cpu:.1f}")
+    print(f"ngspice_cpu_s = {cpu:.1f}")  # transistor run and characterisation decks
     if status != 0:
         return status
 
@@ -62,7 +71,6 @@ def main():
         waves = wavefile.read(data, ["v(bit)"], until=RAMP + CYCLES * PERIOD)
         bits = sinc2.sample_bits(waves["time"], waves["v(bit)"], RAMP, PERIOD, CYCLES, vdd)
         transistors = sinc2.sinc2_average(bits, SETTLE)
-        values = characterise.characterise(characterise.Corner(), trim=False, noise_term=False)
         parameters = folder / "dsmon_params.txt"
         blocks.write_parameters(parameters, values)
         image = model.compile_model(folder / "model")
@@ -77,8 +85,7 @@ def main():
     print(f"model_sinc2_average = {average:.6f}")
     print(f"model_agreement_pct_fs = {100 * abs(average - transistors):.4f}")
     print(f"model_cycles_differing = {int(np.sum(model_bits[SETTLE:] != bits[SETTLE:]))}")
-    print(f"characterisation_and_model_cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - cpu:.1f}")
-    return 0
+        return 0
 
 
 if __name__ == "__main__":

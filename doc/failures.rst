@@ -380,3 +380,17 @@ Magic's exit status
    Magic in batch mode exits 0 after an error in its script, so ``make
    layout`` would have passed a broken build. The script now catches the
    error, prints it and exits with 1.
+
+Characterisation outputs shared between benches
+   The modulator, sndr and characterisation benches kept each deck's outputs
+   under build/decks, keyed by a hash of the deck and its included files, and
+   copied them from one another and from earlier runs, so one bench's figures
+   could come from another's simulation. The store is removed and every bench
+   simulates its own decks in its own run folder. CI time is found instead by
+   running each bench's decks side by side (``DSMON_JOBS``, 3 unless set)
+   and the modulator's transistor run beside its characterisation.
+
+Main job on a fresh clone
+   ``make`` on a fresh clone stopped after 0.7 s, because the modulator bench
+   reads build/layout/ota1.gds, which only ``make layout`` writes. The main
+   job now draws the layout first.

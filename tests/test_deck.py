@@ -1,5 +1,3 @@
-import shutil
-
 import pytest
 
 from measure import deck
@@ -73,55 +71,18 @@ def write_cells(root, lower, comment):
                                       f"R1 top mid 1k\nR2 mid bottom {lower}\n.ends\n")
 
 
-def test_fingerprint_follows_included_cells_but_not_their_comments(tmp_path):
-    write_cells(tmp_path, "1k", "the cells of bench one")
-    first = deck.fingerprint(DIVIDER, tmp_path, tmp_path)
-    write_cells(tmp_path, "1k", "the cells of bench two")
-    assert deck.fingerprint(DIVIDER, tmp_path, tmp_path) == first
-    write_cells(tmp_path, "3k", "the cells of bench two")
-    assert deck.fingerprint(DIVIDER, tmp_path, tmp_path) != first
-    assert deck.fingerprint(DIVIDER.replace("Vin in 0 1", "Vin in 0 2"), tmp_path, tmp_path) != first
-
-
-def test_fingerprint_takes_kit_files_by_path(tmp_path, monkeypatch):
-    kit = tmp_path / "kit"
-    kit.mkdir()
-    (kit / "models.spice").write_text(".param corner_factor=1\n")
-    monkeypatch.setenv("PDK_ROOT", str(kit))
-    text = DIVIDER.replace(".include cells.spice", f".include {kit / 'models.spice'}\n.include cells.spice")
-    write_cells(tmp_path, "1k", "cells")
-    first = deck.fingerprint(text, tmp_path, tmp_path)
-    (kit / "models.spice").write_text(".param corner_factor=2\n")
-    assert deck.fingerprint(text, tmp_path, tmp_path) == first
-    monkeypatch.delenv("PDK_ROOT")
-    assert deck.fingerprint(text, tmp_path, tmp_path) != first
-
-
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
-def test_cached_run_copies_outputs_into_the_second_folder(tmp_path):
+def test_run_simulates_in_its_own_folder(tmp_path):
     write_cells(tmp_path, "3k", "cells")
-    cache = tmp_path / "cache"
-    first = deck.run(tmp_path / "one", "run.sp", DIVIDER, tmp_path, cache)
+    first = deck.run(tmp_path / "one", "run.sp", DIVIDER, tmp_path)
     assert deck.figures(first, ["out_v"]) == {"out_v": 0.75}
-    assert not (tmp_path / "one" / deck.REUSED).exists()
-
-    second = deck.run(tmp_path / "two", "run.sp", DIVIDER, tmp_path, cache)
-    assert second == first
-    assert (tmp_path / "two" / "out.dat").read_text() == (tmp_path / "one" / "out.dat").read_text()
-    assert "sha256" in (tmp_path / "two" / deck.REUSED).read_text()
 
     write_cells(tmp_path, "1k", "cells")
-    third = deck.run(tmp_path / "two", "run.sp", DIVIDER, tmp_path, cache)
-    assert deck.figures(third, ["out_v"]) == {"out_v": 0.5}
-    assert not (tmp_path / "two" / deck.REUSED).exists()
+    second = deck.run(tmp_path / "two", "run.sp", DIVIDER, tmp_path)
+    assert deck.figures(second, ["out_v"]) == {"out_v": 0.5}
+    assert (tmp_path / "one" / "out.dat").read_text() != (tmp_path / "two" / "out.dat").read_text()
 
 
-def test_fingerprint_of_the_same_cells_in_two_folders(tmp_path):
-    keys = []
-    for bench in ("one", "two"):
-        folder = tmp_path / bench
-        folder.mkdir()
-        write_cells(folder, "1k", f"the cells of bench {bench}")
-        text = DIVIDER.replace(".include cells.spice", f".include {folder / 'cells.spice'}")
-        keys.append(deck.fingerprint(text, folder, tmp_path))
-    assert keys[0] == keys[1]
+def test_run_fails_on_a_broken_deck(tmp_path):
+    with pytest.raises(deck.DeckError, match="ngspice failed|printed no"):
+        log = deck.run(tmp_path / "broken", "run.sp", DIVIDER, tmp_path)
+        deck.figures(log, ["out_v"])

@@ -73,7 +73,7 @@ its own substrate or well tap ring. The clock tracks run at the top of their
 channels between two supply tracks, and the clock spines sit on the right,
 while `cmc`, which only the CMFB capacitors hold, has its spine on the left
 behind a vdd spine. In `sc1` the 24 units of Cs and Ci form a common-centroid
-array inside a ring of 20 shorted dummy units, and the right half mirrors the
+array inside a ring of 24 shorted dummy units, and the right half mirrors the
 left, so that the plate nets of both sides see the same wiring. The areas come
 from `signoff run signoff/integ1.toml --only drc,lvs`. `make layout-png` draws
 the views below with KLayout.
@@ -91,10 +91,9 @@ loop equations, and `model/README.md` lists its parameters. The
 on the extracted core, and writes the file that the model reads. The
 modulator bench runs the model beside the transistors for
 `model_agreement_pct_fs`, and the `sndr` bench sweeps the input level with
-the model's noise on. The three benches run the same decks at a corner, so
-the outputs of each are kept under `build/decks`, keyed by the sha256 of the
-deck and of the files that it includes, and the next bench to run that deck
-copies them and says so in a note.
+the model's noise on. Each of the three benches simulates its own
+characterisation decks in its own run folder, `DSMON_JOBS` of them at a time
+(3 unless set), and the modulator bench runs its transistor run beside them.
 
 `rtl/dsmon_cal.sv` is the start-up calibration. After reset it holds cal
 high, filters the bitstream with a sinc2 over 1,024 cycles for each trial
@@ -182,7 +181,7 @@ means that every failure is on the pending list.
 
 | Command | Action |
 |---|---|
-| `make` | runs the modulator bench at the typical corner through `signoff sim` and prints its figures; it fails only when the run prints none |
+| `make` | draws the layout, runs the modulator bench at the typical corner through `signoff sim` on the extracted core and prints its figures; it fails only when the run prints none |
 | `make check` | runs the pytest tests, draws the layout, then runs `signoff run` on every configuration in `signoff/` side by side, prints `signoff/pending`, and fails on SIGNOFF FAIL or ERROR |
 | `make layout` | draws `ota1` and `sc1` with Magic into `build/layout/` |
 | `make layout-png` | draws the layout views in `doc/` from the GDS with KLayout |
