@@ -85,7 +85,7 @@ def main():
     print(f"model_sinc2_average = {average:.6f}")
     print(f"model_agreement_pct_fs = {100 * abs(average - transistors):.4f}")
     print(f"model_cycles_differing = {int(np.sum(model_bits[SETTLE:] != bits[SETTLE:]))}")
-        return 0
+    return 0
 
 
 if __name__ == "__main__":
