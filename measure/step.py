@@ -38,14 +38,25 @@ def settle_times(time, signal, windows, tolerance, guard=0.0):
         final = values[-1]
         outside = np.nonzero(np.abs(values - final) > tolerance)[0]
         if len(outside) == 0:
-            results.append(0.0)
-            continue
+            raise WaveformError(f"the output never leaves the {tolerance * 1e3:.4g} mV band in the window "
+                                f"at {start * 1e9:.1f} ns, so the step did not move")
 
         # the next point is inside, so the signal crosses the band edge on its own side
         last = outside[-1]
         edge = final + np.sign(values[last] - final) * tolerance
         results.append(float(_crossing(times, values, last, edge) - start))
     return results
+
+
+def settle_tail(time, signal, windows, delay, guard=0.0):
+    """Largest distance from the final value, delay after the start of each window, in V."""
+    errors = []
+    for start, stop in windows:
+        if not 0 < delay < stop - guard - start:
+            raise ValueError(f"a delay of {delay * 1e9:.4g} ns does not fit the window at {start * 1e9:.1f} ns")
+        _, values = wavefile.interval(time, signal, start, stop - guard, "settling window")
+        errors.append(abs(float(np.interp(start + delay, time, signal)) - values[-1]))
+    return max(errors)
 
 
 def window_means(time, signal, windows):
@@ -84,13 +95,22 @@ def release_ratio(time, supply_current, hold_windows_idle, hold_windows_checked,
     return max(_tail_levels(time, supply_current, hold_windows_checked, tail)) / idle
 
 
-def boost_ratio(time, supply_current, hold_windows_idle, span, tail, idle_time=None, idle_current=None):
-    """Peak supply current over the step cycles, over the idle current as in release_ratio."""
-    if idle_time is None:
-        idle_time, idle_current = time, supply_current
-    idle = _idle_level(idle_time, idle_current, hold_windows_idle, tail)
-    _, values = wavefile.interval(time, supply_current, span[0], span[1], "step cycles")
-    return float(np.max(-values)) / idle
+def rectifier_release(time, currents, holds, idle_time, idle_currents, idle_holds, tail):
+    """Each rectifier's current at the end of every hold over its idle level from the balanced run; the
+    ratio furthest from 1 over all rectifiers and holds. Currents are positive while the diode conducts."""
+    if not holds or not idle_holds:
+        raise ValueError("no hold windows to check")
+    worst = None
+    for name in currents:
+        idle = -float(np.mean(_tail_levels(idle_time, idle_currents[name], idle_holds, tail)))
+        if idle <= 0:
+            raise WaveformError(f"idle current of {name} is {idle * 1e9:.4g} nA; a conducting diode "
+                                "sense gives a positive current")
+        for level in _tail_levels(time, currents[name], holds, tail):
+            ratio = -level / idle
+            if worst is None or abs(ratio - 1) > abs(worst - 1):
+                worst = ratio
+    return worst
 
 
 def cycle_windows(p1_windows, p2_windows, cycles):
@@ -139,6 +159,9 @@ def idle_windows(time, phase_voltage, vdd):
     return windows[1:]
 
 
+RECTIFIERS = ("i(vrboost)", "i(vrx2)")
+
+
 def main(argv=None):
     parser = _Parser(prog="python3 -m measure.step")
     parser.add_argument("--data", required=True)
@@ -146,7 +169,6 @@ def main(argv=None):
     parser.add_argument("--vdd", type=float, required=True)
     parser.add_argument("--zero-before", type=int, required=True)
     parser.add_argument("--steps", type=int, required=True)
-    parser.add_argument("--zero-after", type=int, required=True)
     parser.add_argument("--stretched", type=int, required=True)
     parser.add_argument("--tolerance", type=float, required=True)
     parser.add_argument("--guard", type=float, default=0.0)
@@ -155,40 +177,48 @@ def main(argv=None):
 
     try:
         args = parser.parse_args(argv)
-        if args.zero_before < 1 or args.steps < 1 or args.zero_after < 1 or args.stretched < 1:
-            raise ValueError("need at least 1 zero-step cycle before the steps, 1 step, 1 after "
-                             "and 1 stretched step")
-        waves = wavefile.read(args.data, ["v(p1)", "v(p2)", "vdiff", "cm", "i(vamp)"])
-        idle_waves = wavefile.read(args.idle_data, ["v(p1)", "i(vamp)"])
+        if args.zero_before < 1 or args.steps < 1 or args.stretched < 2:
+            raise ValueError("need at least 1 zero-step cycle before the steps, 1 step and 2 stretched steps")
+        waves = wavefile.read(args.data, ["v(p1)", "v(p2)", "vdiff", "cm", "i(vamp)", *RECTIFIERS])
+        idle_waves = wavefile.read(args.idle_data, ["v(p1)", "i(vamp)", *RECTIFIERS])
         time = waves["time"]
-        cycles = args.zero_before + args.steps + args.zero_after
+        cycles = args.zero_before + args.steps
+        p1_all = phase_windows(time, waves["v(p1)"], args.vdd)
         p2_all = phase_windows(time, waves["v(p2)"], args.vdd)
-        p1, p2 = cycle_windows(phase_windows(time, waves["v(p1)"], args.vdd), p2_all, cycles)
+        p1, p2 = cycle_windows(p1_all, p2_all, cycles)
         if p2[-1] is None:
             raise WaveformError(f"no p2 pulse in recorded cycle {cycles - 1}")
 
-        # settling: each stretched step against the end of its own p2, from the rising edge of p2
+        # settling: the first stretched step follows the last of the train, the others a stretched one;
+        # each against the end of its own p2, from the rising edge of p2
         stretched = stretched_windows(p2_all, p2[-1], args.stretched)
         settle = max(settle_times(time, waves["vdiff"], stretched, args.tolerance, args.guard))
+        tail_error = settle_tail(time, waves["vdiff"], stretched, 2 * settle, args.guard)
 
-        # release: the holds after the steps against the holds of the balanced run
-        first, last = args.zero_before, args.zero_before + args.steps
+        # the hold after every full-scale step against the holds of the balanced run
+        first = args.zero_before
+        holds = [window for window in p1_all if window[0] > p2[first][0]]
+        if len(holds) != args.steps + args.stretched:
+            raise WaveformError(f"{len(holds)} complete p1 pulses after the first step, the bench needs "
+                                f"{args.steps + args.stretched}, one after each step")
         idle = idle_windows(idle_waves["time"], idle_waves["v(p1)"], args.vdd)
-        checked = p1[first + 1:cycles]
-        span = (p1[first][0], p1[last][0])
-        release = release_ratio(time, waves["i(vamp)"], idle, checked, args.tail,
+        release = release_ratio(time, waves["i(vamp)"], idle, holds, args.tail,
                                 idle_time=idle_waves["time"], idle_current=idle_waves["i(vamp)"])
-        boost = boost_ratio(time, waves["i(vamp)"], idle, span, args.tail,
-                            idle_time=idle_waves["time"], idle_current=idle_waves["i(vamp)"])
-        _, cm = wavefile.interval(time, waves["cm"], span[0], span[1], "step cycles")
+        rectifiers = rectifier_release(time, {name: waves[name] for name in RECTIFIERS}, holds,
+                                       idle_waves["time"], {name: idle_waves[name] for name in RECTIFIERS},
+                                       idle, args.tail)
+        idle_current = _idle_level(idle_waves["time"], idle_waves["i(vamp)"], idle, args.tail)
+        _, cm = wavefile.interval(time, waves["cm"], p1[first][0], stretched[-1][1], "step cycles")
         excursion = float(np.max(np.abs(cm - args.vcm)))
     except (ValueError, OSError) as error:
         print(f"measure.step: {error}", file=sys.stderr)
         return 1
 
     print(f"settle_ns = {settle * 1e9:.3f}")
+    print(f"settle_tail_mv = {tail_error * 1e3:.4f}")
     print(f"release_ratio = {release:.4f}")
-    print(f"boost_ratio = {boost:.3f}")
+    print(f"rectifier_release = {rectifiers:.4f}")
+    print(f"idle_ua = {idle_current * 1e6:.3f}")
     print(f"cm_excursion_mv = {excursion * 1e3:.3f}")
     return 0
 
