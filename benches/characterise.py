@@ -12,24 +12,16 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure import blocks, deck, noise, step, wavefile  # noqa: E402
+from measure import blocks, deck, noise, slew, wavefile  # noqa: E402
 from measure.wavefile import WaveformError  # noqa: E402
 
+sys.path.insert(0, str(ROOT / "benches"))
+import slew as slew_bench  # noqa: E402
+
 CELLS = ("ota1", "sc1", "trim", "ota2", "sc2", "quantizer", "phases")
-STEP_CYCLES = range(4, 12)
-RECORDED_CYCLES = 13
-IDLE_CYCLES = range(1, 4)
-IDLE_TAIL = 10e-9
 
 # decks run side by side, each on one ngspice thread
 WORKERS = int(os.environ.get("DSMON_JOBS", "3"))
-
-# where no step boosts the bias to twice its idle current, the threshold is put above any
-# summing-node level, so the model slews at the idle rate
-UNBOOSTED_THRESHOLD = 1.0
-
-# the supply current rings for a few ns after each phase edge, whether the bias boosts or not
-EDGE = 5e-9
 
 # the output range ends where the amplifier's incremental gain falls to 40 dB, at which the
 # integrator leaks 0.5 % of its state a cycle
@@ -95,46 +87,23 @@ def loop(corner, stage):
 
 
 def slewing(corner, stage):
-    """Full-scale steps with the boost port held at vss, which keeps the bias at idle, and again with it
-    free; both records end after the steps."""
-    text = bench_text(f"integ{stage}_step.sp")
-    text = deck.replace_card(text, "Rhold", f".param held=1\nRhold boost{stage} vss {{1+1e12*(1-held)}}")
-    text = deck.edit(text, ".tran 1n {s3+150n} {start-20n} 2n uic",
-                     f".tran 1n {{start+{RECORDED_CYCLES + 1}*period}} {{start-20n}} 2n uic")
-    output = f"v(x{stage}p) v(x{stage}n)"
-    summing = f"v(xinteg{stage}.sump) v(xinteg{stage}.sumn)"
-    text = deck.edit(text, f"save v(p1) v(p2) {output} i(vamp)", f"save v(p1) v(p2) {output} {summing} i(vamp)")
-    record = (f"let vsum = v(xinteg{stage}.sump) - v(xinteg{stage}.sumn)\n"
-              "wrdata {name}.dat v(p1) v(p2) vdiff vsum i(vamp)\n")
-    text = deck.edit(text, "wrdata step.dat v(p1) v(p2) vdiff cm i(vamp)\n", record.format(name="held"))
-    text = deck.edit(text, "alterparam bal=1\nreset\ntran 1n $&idle_stop $&idle_start 2n uic\n"
-                     "wrdata idle.dat v(p1) i(vamp)\n",
-                     "alterparam held=0\nreset\nrun\nlet vdiff = v(x{0}p) - v(x{0}n)\n".format(stage)
-                     + record.format(name="free"))
-    folder, _ = corner.run(f"integ{stage}_step", text)
-
-    results = []
-    for name in ("held", "free"):
-        waves = wavefile.read(folder / f"{name}.dat", ["v(p1)", "v(p2)", "vdiff", "vsum", "i(vamp)"])
-        time = waves["time"]
-        p1, p2 = step.cycle_windows(step.phase_windows(time, waves["v(p1)"], corner.vdd),
-                                    step.phase_windows(time, waves["v(p2)"], corner.vdd), RECORDED_CYCLES)
-        if any(window is None for window in p2):
-            raise WaveformError(f"{name}: a recorded cycle has no p2 pulse")
-        steps = blocks.step_windows(time, waves["vdiff"], [p2[k] for k in STEP_CYCLES])
-        results.append((time, waves, p1, p2, steps))
-
-    idle_slew = blocks.slew_rate(results[0][0], results[0][1]["vdiff"], results[0][4])
-    time, waves, p1, p2, steps = results[1]
-    boost_slew = blocks.slew_rate(time, waves["vdiff"], steps)
-    phase = float(np.median([stop - start for start, stop in p2]))
-    idle_current = float(np.mean([-wavefile.interval_mean(time, waves["i(vamp)"], p1[k][1] - IDLE_TAIL, p1[k][1])
-                                  for k in IDLE_CYCLES]))
-    threshold = blocks.boost_threshold(time, waves["vsum"], waves["i(vamp)"], steps, idle_current, EDGE)
-    if threshold is None:
-        print(f"note: no step of integ{stage} boosted the supply current to twice its idle level, so "
-              f"boost{stage}_threshold_mv is set to {1e3 * UNBOOSTED_THRESHOLD:.0f}")
-        threshold = UNBOOSTED_THRESHOLD
+    """Idle slew with both rectifier nodes held at their balanced levels; boosted slew and the boost
+    threshold from the free run's steps that raise the tail current to twice its idle, which every
+    direction must have. The slew bench's decks run one after the other, beside the other jobs."""
+    runs = slew_bench.simulate(corner, stage, workers=1)
+    idle_slew = slew_bench.slew_rate(runs["held"])
+    free = runs["free"]
+    waves, idle_tail = free["waves"], runs["idle"]["itail"]
+    steps = slew_bench.steps(free)
+    boosting = [window for window in steps
+                if slew.tail_peak_ratio(waves["time"], waves["itail"], [window[:2]], idle_tail, slew_bench.EDGE) >= 2]
+    if len(boosting) < len(steps):
+        raise WaveformError(f"integ{stage}: {len(steps) - len(boosting)} of {len(steps)} full-scale steps leave the "
+                            "tail current under twice its idle, so there is no boosted slew to characterise")
+    boost_slew = blocks.slew_rate(waves["time"], waves["vdiff"], boosting)
+    threshold = blocks.boost_threshold(waves["time"], waves["vsum"], waves["itail"], boosting, idle_tail,
+                                       slew_bench.EDGE)
+    phase = float(np.median([stop - start for start, stop in free["p2"]]))
     return idle_slew, boost_slew, threshold, phase
 
 

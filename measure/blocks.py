@@ -108,27 +108,27 @@ def slew_rate(time, difference, steps):
     return 1e-6 * min(float(np.mean(rates)) for rates in by_direction.values())
 
 
-def boost_threshold(time, summing, supply_current, steps, idle_current, edge):
-    """Summing-node magnitude at which the supply current, falling back after a step, passes half its
-    boost above idle; the median over the steps whose peak after the edge ringing is twice the idle,
-    or None where no step boosts that far."""
+def boost_threshold(time, summing, tail_current, steps, idle_tail, edge):
+    """Summing-node magnitude at which the tail current, falling back after a step, passes half its
+    boost above idle; the median over the steps whose tail peaks after the edge at twice its idle."""
     levels = []
     for start, stop, _ in steps:
-        times, current = wavefile.interval(time, np.abs(supply_current), start + edge, stop, "boost window")
+        times, current = wavefile.interval(time, np.abs(tail_current), start + edge, stop, "boost window")
         peak = int(np.argmax(current))
-        if current[peak] < 2 * idle_current:
+        if current[peak] < 2 * idle_tail:
             continue
-        half = idle_current + 0.5 * (current[peak] - idle_current)
+        half = idle_tail + 0.5 * (current[peak] - idle_tail)
         after = np.nonzero(current[peak:] < half)[0]
         if len(after) == 0:
-            raise WaveformError(f"boost: the supply current stays above half boost to the end of the step "
+            raise WaveformError(f"boost: the tail current stays above half boost to the end of the step "
                                 f"at {start * 1e9:.1f} ns")
         index = peak + int(after[0])
         fraction = (half - current[index - 1]) / (current[index] - current[index - 1])
         instant = times[index - 1] + fraction * (times[index] - times[index - 1])
         levels.append(abs(float(np.interp(instant, time, summing))))
     if not levels:
-        return None
+        raise WaveformError(f"boost: no step raises the tail current to twice its idle {idle_tail * 1e6:.4g} uA, "
+                            "so there is no boosted slew to characterise")
     return float(np.median(levels))
 
 

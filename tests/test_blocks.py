@@ -89,16 +89,22 @@ def test_slew_rate_needs_both_directions():
 
 
 def test_boost_threshold_known_answer():
-    # the summing node decays from 0.3 V with a 10 ns time constant and the current follows it
+    # the summing node decays from 0.3 V with a 10 ns time constant and the tail current follows it
     # above 50 mV: half boost (idle 20 uA, peak 80 uA) is passed where the node is back at 50 + 75 mV
-    time = np.arange(0, 100e-9, 0.01e-9)
+    time = np.arange(0, 200e-9, 0.01e-9)
     summing = 0.3 * np.exp(-time / 10e-9)
-    current = -(20e-6 + 60e-6 * np.clip((summing - 0.05) / 0.15, 0, 1))
+    current = 20e-6 + 60e-6 * np.clip((summing - 0.05) / 0.15, 0, 1)
+    # a second step that peaks under twice idle must not count
+    later = time >= 100e-9
+    summing[later] = -0.3 * np.exp(-(time[later] - 100e-9) / 10e-9)
+    current[later] = 20e-6 + 18e-6 * np.clip((np.abs(summing[later]) - 0.05) / 0.15, 0, 1)
     # a ringing spike at the edge, which the first ns leaves out
-    current[time < 0.5e-9] = -500e-6
-    steps = [(0.0, 99e-9, 1), (0.0, 99e-9, -1)]
+    current[time < 0.5e-9] = 500e-6
+    steps = [(0.0, 99e-9, 1), (100e-9, 199e-9, -1)]
     assert blocks.boost_threshold(time, summing, current, steps, 20e-6, 1e-9) == pytest.approx(0.125, abs=1e-4)
-    assert blocks.boost_threshold(time, summing, current, steps, 50e-6, 1e-9) is None
+    assert blocks.boost_threshold(time, summing, current, steps[::-1], 20e-6, 1e-9) == pytest.approx(0.125, abs=1e-4)
+    with pytest.raises(WaveformError, match="no step raises the tail current"):
+        blocks.boost_threshold(time, summing, current, steps, 50e-6, 1e-9)
 
 
 def test_trim_weights():
