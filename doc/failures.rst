@@ -394,3 +394,38 @@ Main job on a fresh clone
    ``make`` on a fresh clone stopped after 0.7 s, because the modulator bench
    reads build/layout/ota1.gds, which only ``make layout`` writes. The main
    job now draws the layout first.
+
+Adaptive bias that does not boost
+   With the bias free and with both rectifier nodes held at their idle levels,
+   the same full-scale steps slew alike: ``integ1_slew`` at tt gives 16.84 and
+   17.02 V/us on the schematic (ratio 0.99) and 15.02 and 15.20 V/us on the
+   extracted core, ``integ2_slew`` 16.43 and 16.28 V/us. The tail current
+   peaks at 1.33 times its idle (1.24 extracted, 1.04 in ota2), because one
+   rectifier node falls while the other rises, and the falling one takes its
+   share of the idle boost current with it. The characterisation therefore
+   finds no step that boosts and stops with an error. The boost is being
+   redesigned for a slew ratio of at least 2.5 (rows ``slew_boost_ota1`` and
+   ``slew_boost_ota2``).
+
+Rectifier nodes that remember the last step
+   At the end of the hold after each step of the alternating train one
+   rectifier diode carries 0.58 nA against its idle 20.2 nA and the other
+   32 nA (``integ1_step``, tt, schematic), so ``rectifier_release`` is 0.029.
+   On the extracted core it is 2.07, and 2.06 in ``integ2_step``. The summed
+   supply current hides it (release ratio 1.001). The step that follows the
+   train settles in 51.6 ns against 44.6 ns for the step after a stretched
+   one (tt, schematic). The rows ``rectifier_release_ota1`` and
+   ``rectifier_release_ota2`` hold each diode within 0.9 to 1.1 of idle.
+
+Tail peak read at the phase edges
+   The first reduction of the slew benches took the tail current's peak over
+   the whole p2 and gave 2.16 in ``integ2_slew`` at tt, with the bias free and
+   held alike. The summing nodes jump at both p2 edges and charge the tail
+   node through the pair for about 3 ns. The peak is now read from 5 ns after
+   the rising edge to 5 ns before the falling one (1.04).
+
+Balanced run before the rectifiers had settled
+   The balanced run of the step benches ended 14 cycles after the supply ramp,
+   where the idle rectifier currents of ``ota2`` were still rising by 10 %
+   over four cycles (5.16 to 5.78 nA, tt). It now runs to the first stretched
+   step and records its last five cycles, where they agree within 0.2 %.

@@ -47,8 +47,51 @@ The cells are hand-written SPICE subcircuits in `cells/`, on the PDK's
 devices, with the reasons for their sizes beside the devices. `levels/` holds
 the netlists above them (integ1, integ2 and dsmon), which the benches include.
 `benches/` holds the ngspice testbenches, and `measure/` the Python that reduces
-their waveforms (sinc2 average, start-up count, supply power, settling and
-release ratio).
+their waveforms (sinc2 average, start-up count, supply power, settling,
+release ratios and slew).
+
+## Step and slew benches
+
+`integ1_step` and `integ2_step` run each integrator in its own network (the
+first with its phases, trim at code 0 and the second integrator as load, the
+second with the quantizer) through 4 zero-step cycles and 12 alternating
+full-scale steps. Two more steps have p2 stretched to about 1 us, so that each
+settles against its own final value. The first follows the train directly,
+while the rectifier nodes still hold the last step, and the second follows the
+first. A balanced run with the bias free gives the idle levels. Each
+rectifier's current is read from a bench transistor of one diode finger's size
+whose gate and drain follow that rectifier node.
+
+| Figure | Meaning |
+|---|---|
+| settle_ns | from the rising edge of p2 to within 0.5 % of full scale, the slower stretched step |
+| settle_tail_mv | distance from the final value at twice settle_ns, the larger of the stretched steps |
+| release_ratio | supply current at the end of each hold after a step over the idle current, the largest |
+| rectifier_release | boost and x2 diode currents at the end of the hold after every step over their idle currents, the ratio furthest from 1 |
+| idle_ua | the amplifier's idle supply current |
+| cm_excursion_mv | largest distance of the output common mode from vcm over the steps |
+
+The step benches print no boost ratio. The peak supply current was set by the
+charging spikes at the phase edges whether the bias boosted or not, so the
+slew benches' tail current stands for it.
+
+`integ1_slew` and `integ2_slew` are command benches on the same networks. A
+balanced run gives the idle levels of boost, x2 and the tail current. One
+full-scale step up and one down are then run twice: with the bias free, and
+with boost held at the port and x2 held inside a copy of the amplifier, both at
+their idle levels. In every run the copy has a 0 V source between the main
+pair's common source and net tail, which senses the tail current. The pair is found
+by connectivity (gate on vip or vin, a terminal on tail), so the extracted
+`ota1` is handled as well. The characterisation takes its idle slew, boosted
+slew and boost threshold from the same runs, and stops with an error where a
+step leaves the tail current under twice its idle.
+
+| Figure | Meaning |
+|---|---|
+| slew_free_v_us, slew_held_v_us | mean slope from 20 % to 80 % of the step's final change, the slower direction |
+| slew_boost_ratio | free over held |
+| tail_peak_ratio | tail current at its peak during the steps over its idle value, the 5 ns after each p2 edge left out |
+| tail_idle_ua, boost_idle_v, x2_idle_v | the balanced run's levels that the held run holds |
 
 ## Layout
 
