@@ -400,12 +400,12 @@ Adaptive bias that does not boost
    the same full-scale steps slew alike: ``integ1_slew`` at tt gives 16.84 and
    17.02 V/us on the schematic (ratio 0.99) and 15.02 and 15.20 V/us on the
    extracted core, ``integ2_slew`` 16.43 and 16.28 V/us. The tail current
-   peaks at 1.33 times its idle (1.24 extracted, 1.04 in ota2), because one
-   rectifier node falls while the other rises, and the falling one takes its
-   share of the idle boost current with it. The characterisation therefore
-   finds no step that boosts and stops with an error. The boost is being
-   redesigned for a slew ratio of at least 2.5 (rows ``slew_boost_ota1`` and
-   ``slew_boost_ota2``).
+   peaks at 1.33 times its idle (1.24 extracted, 1.04 in ota2). During a step
+   boost rises only from 0.46 to 0.58 V (tt, schematic), which leaves the tail
+   mirrors in weak inversion next to the fixed 20 uA tail. The
+   characterisation therefore finds no step that boosts and stops with an
+   error. The rows ``slew_boost_ota1`` and ``slew_boost_ota2`` ask for a slew
+   ratio of at least 2.5.
 
 Rectifier nodes that remember the last step
    At the end of the hold after each step of the alternating train one
