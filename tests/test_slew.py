@@ -1,9 +1,14 @@
+import sys
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from measure import slew
 from measure.slew import NetlistError
 from measure.wavefile import WaveformError
+
+ROOT = Path(__file__).resolve().parents[1]
 
 NETLIST = """* two cells
 .subckt other a b
@@ -77,3 +82,17 @@ def test_tail_peak_ratio():
         slew.tail_peak_ratio(time, -current, windows, -20e-6)
     with pytest.raises(WaveformError, match="outside the record"):
         slew.tail_peak_ratio(time, current, [(150e-9, 250e-9)], 20e-6)
+
+
+@pytest.mark.parametrize("stage", [1, 2])
+def test_slew_decks_come_from_the_step_benches(stage):
+    sys.path.insert(0, str(ROOT / "benches"))
+    import slew as slew_bench
+
+    free, balanced = slew_bench.slew_deck(stage, False), slew_bench.slew_deck(stage, True)
+    assert f"Xinteg{stage} " in free
+    assert "bal=0" in free and "bal=1" in balanced
+    assert ".tran 1n {start+2*period+20n} {start-2*period-20n} 2n uic" in free
+    assert f"{{period}} {slew_bench.WARMUP_CYCLES + 3})" in free
+    assert f"let itail = i(v.xinteg{stage}.xota.vtail_sense)" in free
+    assert free.count(".control") == 1 and free.rstrip().endswith(".end")

@@ -251,6 +251,12 @@ parts at tt, on the extracted core under the load of the whole run:
 | characterisation | 64 s of CPU (the offset deck at seven codes, the others copied) |
 | calibration_flow | 112 s of OpenROAD flow, wall |
 
+The slew benches and the step benches as they stand now were timed outside CI,
+one `signoff sim` at a time on a loaded machine. `integ1_slew` took 81 s of
+ngspice CPU at tt on the extracted core and `integ2_slew` 20 s, and
+`integ1_step`, whose balanced run now lasts 6.2 us instead of 3.8 us, took
+109 s of wall time at ss_hot on the extracted core.
+
 `make ron` sweeps the on-resistance of every switch against the level it
 passes at ss_cold and ss_hot and writes `doc/switch_ron.txt`. `.ci/run`
 installs what CI needs and calls `make check`.

@@ -34,6 +34,10 @@
 | second amplifier's common-mode control level, where its outputs sit at vcm, from the level that the cmfb refreshes it to, worst of centred and peak-swing outputs | at most 20 mV | 18.1 | mV | ff_hot | 18.1 | 18.1 | met on the schematic |
 | input-referred offset change per trim code, signed: a positive code raises the offset | 0.46 to 0.55 mV | 0.4606 | mV | ff_cold | 0.4606 | 0.4606 | met on the schematic |
 | in-band noise at the modulator input, an estimate from .noise of both integrators in their p2 networks, folded white noise and kT/C; the budget that leaves 72 dB with margin | at most 25 uV (stretch) | 32.8 | uV | ss_hot | 32.8 | 32.8 | missed on the schematic (stretch) |
+| first amplifier's rectifier currents, boost and x2 diodes alike, at the end of the hold after every full-scale step over their idle currents from the balanced run, the one furthest from 1 | 0.9 to 1.1 | 1.042 |  | ss_hot | 1.042 | 1.042 | met on the schematic |
+| second amplifier's rectifier currents at the end of the hold after every full-scale step over their idle currents, the one furthest from 1 | 0.9 to 1.1 | 0.962 |  | ff_hot | 0.962 | 0.962 | met on the schematic |
+| first integrator's slew with the adaptive bias free over its slew with both rectifier outputs held at their idle levels, the same full-scale steps, the slower direction of each | at least 2.5 | 2.71 |  | ss_cold | 2.71 | 2.71 | met on the schematic |
+| second integrator's slew with the adaptive bias free over its slew with both rectifier outputs held at their idle levels | at least 2.5 | 2.64 |  | ss_cold | 2.64 | 2.64 | met on the schematic |
 | first amplifier's supply current after full-scale steps over its idle current, every mismatch sample: the replica pair and its small mirrors must not hold the bias in boost | at most 1.1 (8 samples) | 1.02 |  | tt_sample_3 | 1.02 | 1.02 | met on the schematic |
 | second amplifier's supply current after full-scale steps over its idle current, every mismatch sample | at most 1.1 (8 samples) | 1.018 |  | tt_sample_5 | 1.018 | 1.018 | met on the schematic |
 | first amplifier's common-mode control level from its refresh level, every mismatch sample | at most 20 mV (8 samples) | 12.4 | mV | tt_sample_2 | 12.4 | 12.4 | met |
