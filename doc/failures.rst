@@ -414,7 +414,8 @@ Rectifier nodes that remember the last step
    On the extracted core it is 2.07, and 2.06 in ``integ2_step``. The summed
    supply current hides it (release ratio 1.001). The step that follows the
    train settles in 51.6 ns against 44.6 ns for the step after a stretched
-   one (tt, schematic). The rows ``rectifier_release_ota1`` and
+   one (tt, schematic), and in 69.1 ns against 61.4 ns at ss_hot (65.5 and
+   60.3 ns on the extracted core). The rows ``rectifier_release_ota1`` and
    ``rectifier_release_ota2`` hold each diode within 0.9 to 1.1 of idle.
 
 Tail peak read at the phase edges
