@@ -38,8 +38,8 @@ XMsb22 von x2 vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=6 ad=3.48 as=3.48 pd
 * miller compensation
 XCc1 a1 m1 sky130_fd_pr__cap_mim_m3_1 w=21 l=21 $ 0.89 pF for the idle crossing at the lower first-stage gm
 XCc2 a2 m2 sky130_fd_pr__cap_mim_m3_1 w=21 l=21
-XRz1 m1 vop vss sky130_fd_pr__res_high_po_1p41 l=22 $ 5.5 kOhm at tt, at a width that the generator draws; above 1/gm2 of the smaller output stage at the low-resistance corner
-XRz2 m2 von vss sky130_fd_pr__res_high_po_1p41 l=22
+XRz1 m1 vop vss sky130_fd_pr__res_high_po_1p41 l=28 $ 7 kOhm at tt, at a width that the generator draws; about twice 1/gm2 of the smaller output stage, which damps the idle loop in p1 (settle 61 ns at tt against 65 ns at l=22) and still leaves 52 degrees at full boost in p1
+XRz2 m2 von vss sky130_fd_pr__res_high_po_1p41 l=28
 
 * replica pair
 XMr1 r1 vip rtail vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the main pair's current density, so a 100 mV kick switches it nearly fully
