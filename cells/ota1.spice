@@ -10,7 +10,7 @@ XM1 a1 vip tail vss sky130_fd_pr__nfet_01v8 w=32 l=2 nf=4 ad=9.28 as=9.28 pd=64.
 XM2 a2 vin tail vss sky130_fd_pr__nfet_01v8 w=32 l=2 nf=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ weak inversion at 10 uA, so full boost raises gm only about 2x
 
 * tail
-XMt0 tail ibias vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 10 uA fixed, 1:1 with the reference; the keep-alive adds 6 uA through the boost mirrors
+XMt0 tail ibias vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 10 uA fixed, 1:1 with the reference; the keep-alive adds about 8 uA through the 24 boost units, 18.5 uA idle at tt
 XMtb1 tail boost vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=12 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 12 rectifier units; L=0.5 keeps the gate load of the rectifier node small, so the boost arrives within a few ns
 XMtb2 tail x2 vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=12 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 12 units, other polarity
 
@@ -51,7 +51,7 @@ XMrtb2 rtail x2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd
 * current subtractor
 XPa r1 r1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPb r2 r2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPa1 boost r1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sources 2 I1 into boost; the 2x ratio gives 5 uA on a full switch without more replica current
+XPa1 boost r1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sources 2 I1 into boost; the 2x ratio gives about 5 uA on a full switch without more replica current
 XPb1 x2 r2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sources 2 I2 into x2
 XPa2 na r1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPb2 nb r2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -65,9 +65,9 @@ XDx1 boost boost vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.
 XDx2 x2 x2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * keep-alive and clamp
-* each rectifier node is held at a diode's voltage by a follower, which feeds 0.25 uA at idle, turns off as
+* each rectifier node is held at a diode's voltage by a follower, which feeds its keep-alive at idle, turns off as
 * its node boosts and clamps the node that is switched off, so neither node keeps a memory of the step
-XNk0 pk ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 0.25 uA from the reference
+XNk0 pk ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a fraction of a uA from the reference, 0.36 uA in each rectifier diode at tt
 XPk pk pk vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPk1 kg pk vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNc2 kg kg nk vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches the followers, source at the rectifier level

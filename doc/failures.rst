@@ -380,3 +380,47 @@ Magic's exit status
    Magic in batch mode exits 0 after an error in its script, so ``make
    layout`` would have passed a broken build. The script now catches the
    error, prints it and exits with 1.
+
+Adaptive bias
+-------------
+
+Boost arriving after the step
+   The first ``ota1`` raised its slew by only 1.12 times at tt. This was
+   read on the stretched steps of a copy of the ``integ1_step`` deck, once
+   with the bias working and once with ``boost`` and ``x2`` held at their
+   balanced-run levels. Each rectifier node carried the gates of about
+   100 um2 of L = 1 um mirrors and got at most 1.4 uA, so ``boost`` rose by
+   0.12 V over the first 30 ns, after most of the step. The rectifier is now
+   a unit of W/L = 2/0.5 um, and every boost mirror is made of such units (12
+   into the tail, 6 into each sink from each rectifier, 2 into the load-boost
+   diode). The subtractor mirrors give twice the replica current, so the
+   direct rectifier current of a full switch is about 5 uA. The same copies
+   then give 3.37 at tt and 3.0 to 3.15 at the other corners.
+
+Rectifier nodes holding the last step
+   With no idle current of their own, the diodes carried 0.08 uA in the
+   balanced run at tt. After a full-scale step the node that was switched off
+   sat near 0.22 V and took hundreds of ns to come back, and the diode
+   currents read 0.03 to 1.7 times idle at the end of the next p1. Each node
+   is now held by an NMOS follower whose gate sits one follower above a copy
+   of the rectifier diode. The follower feeds about 0.35 uA at idle, turns off
+   as its node boosts, and clamps the node that is switched off. Every diode
+   current is within 0.99 to 1.01 of idle at the end of each p1 at the five
+   corners, steps that follow an opposite one included.
+
+Nulling resistor against settling and the boosted margin
+   With Cc at 0.89 pF and a 5.5 kOhm nulling resistor (l = 22 um),
+   ``integ1_step`` settled in 65.5 ns at tt and the idle margin in p1 was 55.5
+   degrees. At l = 30 um settling fell to 46.7 ns, but the full-boost margin
+   in p1 fell to 48.0 degrees, with the crossing at 121 MHz. Raising Cc to
+   1.02 pF at l = 30 um left that margin at 49.5 degrees. The resistor is now
+   l = 28 um (61 ns, 63.6 and 52.1 degrees at tt). At ss_cold the full-boost
+   margin in p1 is 47.1 degrees (crossing at 153 MHz), which is not mended.
+
+Release ratio against a shorted boost port
+   The balanced run of ``integ1_step`` holds ``boost`` at vss through 1 Ohm.
+   The keep-alive follower then drives its source into that short, so the
+   idle current of the balanced run is inflated and ``release_ratio`` reads
+   0.35 at tt and 0.5 at ss_hot, a figure that cannot fail. The ratio read
+   against a balanced run with ``boost`` free is 0.997 to 0.999 at ss_hot,
+   ss_cold and ff_hot. The row needs the balanced run with ``boost`` free.
