@@ -422,5 +422,5 @@ Release ratio against a shorted boost port
    The keep-alive follower then drives its source into that short, so the
    idle current of the balanced run is inflated and ``release_ratio`` reads
    0.35 at tt and 0.5 at ss_hot, a figure that cannot fail. The ratio read
-   against a balanced run with ``boost`` free is 0.997 to 0.999 at ss_hot,
-   ss_cold and ff_hot. The row needs the balanced run with ``boost`` free.
+   against a balanced run with ``boost`` free is 0.997 to 0.999 at every
+   corner. The row needs the balanced run with ``boost`` free.
