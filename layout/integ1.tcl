@@ -289,28 +289,29 @@ proc draw_ota1 {} {
     set lb1 {XMLB1 pl 2 1 1 vdd a1 pbst}
     set lb2 {XMLB2 pl 2 1 1 vdd a2 pbst}
     set rows [list \
-        n [list {XMrtb1 n 1.5 1 3 vss rtail boost} {XMr1 n 4 2 1 rtail r1 vip} $dn \
-               {XM1 n 8 2 2 tail a1 vip} {XM2 n 8 2 2 tail a2 vin} {XM2 n 8 2 2 tail a2 vin} \
-               {XM1 n 8 2 2 tail a1 vip} $dn {XMr2 n 4 2 1 rtail r2 vin} {XMrtb2 n 1.5 1 3 vss rtail x2}] \
-        n {{XMtb1 n 1.5 1 12 vss tail boost} {XMtb2 n 1.5 1 12 vss tail x2} {XMrt0 n 2.5 2 1 vss rtail ibias}
-           {XMtb2 n 1.5 1 12 vss tail x2} {XMtb1 n 1.5 1 12 vss tail boost}} \
-        n {{XMs1 n 2.5 2 16 vss vop ibias} {XMb0 n 2.5 2 4 vss ibias ibias} {XMs2 n 2.5 2 16 vss von ibias}} \
-        n {{XMsb11 n 1.5 1 16 vss vop boost} {XMsb12 n 1.5 1 16 vss vop x2}
-           {XMsb21 n 1.5 1 16 vss von boost} {XMsb22 n 1.5 1 16 vss von x2}} \
-        n {{XMcm n 2.5 2 2 vss pcm cmc} {XS2n nl 0.5 0.15 1 cmc cb1b p2} {XS6n nl 0.5 0.15 1 ibias cb1b p1}
-           {XS1n nl 0.5 0.15 1 vop cb1t p2} {XS5n nl 0.5 0.15 1 vcm cb1t p1} {XDx1 n 1.5 1 4 vss boost boost}
-           {XMx1 n 1.5 1 4 vss pbst boost} {XNa n 1 1 1 vss na na} {XNa1 n 1 1 1 vss x2 na}
-           {XMt0 n 2.5 2 8 vss tail ibias} {XNb1 n 1 1 1 vss boost nb} {XNb n 1 1 1 vss nb nb}
-           {XMx2 n 1.5 1 4 vss pbst x2} {XDx2 n 1.5 1 4 vss x2 x2} {XS7n nl 0.5 0.15 1 vcm cb2t p1}
-           {XS3n nl 0.5 0.15 1 von cb2t p2} {XS8n nl 0.5 0.15 1 ibias cb2b p1} {XS4n nl 0.5 0.15 1 cmc cb2b p2}
-           {XMcmf n 2.5 2 2 vss pcm ibias}} \
-        p [list {XMo1 pl 6 1 8 vdd vop a1} $dp {XML1 pl 8 2 2 vdd a1 pcm} {XPcm pl 8 2 2 vdd pcm pcm} \
-               {XML2 pl 8 2 2 vdd a2 pcm} $dp {XMo2 pl 6 1 8 vdd von a2}] \
+        n [list {XMr1 n 4 2 1 rtail r1 vip} $dn {XM1 n 8 2 2 tail a1 vip} {XM2 n 8 2 2 tail a2 vin} \
+               {XM2 n 8 2 2 tail a2 vin} {XM1 n 8 2 2 tail a1 vip} $dn {XMr2 n 4 2 1 rtail r2 vin}] \
+        n {{XMtb1 n 2 0.5 6 vss tail boost} {XMtb2 n 2 0.5 6 vss tail x2} {XMrtb1 n 0.5 0.5 1 vss rtail boost}
+           {XMrt0 n 2.5 2 1 vss rtail ibias} {XMt0 n 2.5 2 4 vss tail ibias} {XMrtb2 n 0.5 0.5 1 vss rtail x2}
+           {XMtb2 n 2 0.5 6 vss tail x2} {XMtb1 n 2 0.5 6 vss tail boost}} \
+        n {{XMs1 n 2.5 2 7 vss vop ibias} {XMsb11 n 2 0.5 6 vss vop boost} {XMsb12 n 2 0.5 6 vss vop x2}
+           {XMb0 n 2.5 2 4 vss ibias ibias} {XMsb21 n 2 0.5 6 vss von boost} {XMsb22 n 2 0.5 6 vss von x2}
+           {XMs2 n 2.5 2 7 vss von ibias}} \
+        n {{XMcm n 2.5 2 1 vss pcm cmc} {XS2n nl 0.5 0.15 1 cmc cb1b p2} {XS6n nl 0.5 0.15 1 ibias cb1b p1}
+           {XS1n nl 0.5 0.15 1 vop cb1t p2} {XS5n nl 0.5 0.15 1 vcm cb1t p1} {XDx1 n 2 0.5 1 vss boost boost}
+           {XMx1 n 2 0.5 2 vss pbst boost} {XNk1 n 2 0.5 1 boost vdd kg} {XNa n 1 1 1 vss na na}
+           {XNa1 n 1 1 1 vss x2 na} {XNc1 n 2 0.5 1 vss nk nk} {XNk0 n 1 8 1 vss pk ibias}
+           {XNc2 n 2 0.5 1 nk kg kg} {XNb1 n 1 1 1 vss boost nb} {XNb n 1 1 1 vss nb nb}
+           {XNk2 n 2 0.5 1 x2 vdd kg} {XMx2 n 2 0.5 2 vss pbst x2} {XDx2 n 2 0.5 1 vss x2 x2}
+           {XS7n nl 0.5 0.15 1 vcm cb2t p1} {XS3n nl 0.5 0.15 1 von cb2t p2} {XS8n nl 0.5 0.15 1 ibias cb2b p1}
+           {XS4n nl 0.5 0.15 1 cmc cb2b p2} {XMcmf n 2.5 2 1 vss pcm ibias}} \
         p [list {XS1p pl 0.5 0.35 1 vop cb1t p2b} {XS5p pl 0.5 0.35 1 vcm cb1t p1b} {XPa pl 2 1 1 vdd r1 r1} \
-               {XPa1 pl 2 1 1 vdd boost r1} {XPa2 pl 2 1 1 vdd na r1} $dl $lb1 $lb2 $lb1 $lb2 $lb1 \
-               {XPbst pl 2 1 2 vdd pbst pbst} $lb2 $lb1 $lb2 $lb1 $lb2 $dl {XPb2 pl 2 1 1 vdd nb r2} \
-               {XPb1 pl 2 1 1 vdd x2 r2} {XPb pl 2 1 1 vdd r2 r2} {XS7p pl 0.5 0.35 1 vcm cb2t p1b} \
-               {XS3p pl 0.5 0.35 1 von cb2t p2b}]]
+               {XPa1 pl 2 1 2 vdd boost r1} {XPa2 pl 2 1 2 vdd na r1} $dl $lb1 $lb2 $lb1 $lb2 $lb1 \
+               {XPk pl 2 1 1 vdd pk pk} {XPbst pl 2 1 2 vdd pbst pbst} {XPk1 pl 2 1 1 vdd kg pk} \
+               $lb2 $lb1 $lb2 $lb1 $lb2 $dl {XPb2 pl 2 1 2 vdd nb r2} {XPb1 pl 2 1 2 vdd x2 r2} \
+               {XPb pl 2 1 1 vdd r2 r2} {XS7p pl 0.5 0.35 1 vcm cb2t p1b} {XS3p pl 0.5 0.35 1 von cb2t p2b}] \
+        p [list {XMo1 pl 6 1 5 vdd vop a1} $dp {XML1 pl 8 2 2 vdd a1 pcm} {XPcm pl 8 2 2 vdd pcm pcm} \
+               {XML2 pl 8 2 2 vdd a2 pcm} $dp {XMo2 pl 6 1 5 vdd von a2}]]
 
     # slots left to right about the axis
     set gap 0.5
@@ -346,7 +347,9 @@ proc draw_ota1 {} {
     set cap_b [expr {-(0.75 + 3.355)}]
     set cap_a [expr {$cap_b - 3.355 - 1.6 - 4.39}]
     set res_x [expr {$cap_a - 4.39 - 1.6 - 1.535}]
-    set cap_c [expr {$res_x - 1.535 - 1.6 - 12.93}]
+    set miller 21
+    set miller_half [expr {$miller / 2.0 + 0.93}]
+    set cap_c [expr {$res_x - 1.535 - 1.6 - $miller_half}]
     set drops [list a1 [expr {$cap_c - 6.0}] m4 vop $res_x m3 cmc [expr {$cap_a - 2.0}] m4 \
                    vop [expr {$cap_a + 3.5}] m3 cb1t [expr {$cap_b - 1.5}] m4 cb1b [expr {$cap_b + 2.4}] m3]
     set cap_risers {}
@@ -356,7 +359,7 @@ proc draw_ota1 {} {
         lappend cap_risers $right [expr {-$x}]
     }
     lappend channels $cap_risers
-    set core [expr {max($ring_outer + 0.25, -($cap_c - 12.93))}]
+    set core [expr {max($ring_outer + 0.25, -($cap_c - $miller_half))}]
 
     # spines at the sides for nets that leave their channel or are ports
     set seen {}
@@ -383,7 +386,7 @@ proc draw_ota1 {} {
 
     # single nets outside the pairs. vss and vdd run on both sides, vss to screen the pairs from
     # the single nets and vdd to screen cmc, which is kept on the side away from the clocks
-    set singles [dict create -1 {vss rtail pcm tail vdd cmc} 1 {vss ibias vcm pbst vdd p1 p2 p1b p2b}]
+    set singles [dict create -1 {vss rtail pcm tail pk kg vdd cmc} 1 {vss ibias vcm pbst vdd p1 p2 p1b p2b}]
     foreach sign {-1 1} {
         set slot $index
         foreach net [dict get $singles $sign] {
@@ -513,12 +516,13 @@ proc draw_ota1 {} {
     set base [expr {$first + ($ntracks - 1) * $track_pitch + 2.0}]
     set mim [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
     set res [sky130::sky130_fd_pr__res_high_po_1p41_defaults]
-    dict set res l 14
-    set yc_c [expr {$base + 12.2}]
-    set yc_r [expr {$base + 9.91}]
+    dict set res l 28
+    set res_half [expr {[dict get $res l] / 2.0 + 1.0}]
+    set yc_c [expr {$base + $miller_half - 0.73}]
+    set yc_r [expr {$base + 1.91 + $res_half}]
     foreach sign {1 -1} suffix {1 2} {
         set transform [expr {$sign > 0 ? {} : {h}}]
-        foreach {name size x yc} [list XCc 24 $cap_c $yc_c XCa 6.92 $cap_a [expr {$base + 3.66}] \
+        foreach {name size x yc} [list XCc $miller $cap_c $yc_c XCa 6.92 $cap_a [expr {$base + 3.66}] \
                                        XCb 4.85 $cap_b [expr {$base + 2.625}]] {
             dict set mim w $size
             dict set mim l $size
@@ -526,11 +530,14 @@ proc draw_ota1 {} {
         }
         device XRz$suffix sky130_fd_pr__res_high_po_1p41 $res [expr {$sign * $res_x}] $yc_r
 
-        # miller capacitor bottom plate to the resistor
+        # miller capacitor bottom plate to the resistor, over the capacitor's top edge
         set xr [expr {$sign * $res_x}]
-        rect m3 [expr {$sign * ($cap_c + 12.5)}] [expr {$yc_r + 7.6}] $xr [expr {$yc_r + 8.4}]
-        stack $xr [expr {$yc_r + 8.0}] 1 3
-        stack $xr [expr {$yc_r - 8.0}] 1 3
+        set yr [expr {$yc_r + $res_half}]
+        set xm [expr {$sign * ($cap_c + $miller / 2.0 - 1.0)}]
+        rect m3 [expr {$xm - $sign * 0.4}] [expr {$yr - 0.4}] $xr [expr {$yr + 0.4}]
+        rect m3 [expr {$xm - 0.4}] [expr {$yc_c + $miller / 2.0 - 1.0}] [expr {$xm + 0.4}] $yr
+        stack $xr $yr 1 3
+        stack $xr [expr {$yc_r - $res_half}] 1 3
 
         # drops to the channel
         foreach {net x layer} $drops {
@@ -539,7 +546,7 @@ proc draw_ota1 {} {
             }
             set x [expr {$sign * $x}]
             set yt [expr {$first + [dict get $tracks $net] * $track_pitch}]
-            set reach [expr {$net in {vop von} && abs($x) == abs($res_x) ? $yc_r - 8.0 : $base + 1.0}]
+            set reach [expr {$net in {vop von} && abs($x) == abs($res_x) ? $yc_r - $res_half : $base + 1.0}]
             if {$layer eq "m4"} {
                 rect m4 [expr {$x - 0.5}] $yt [expr {$x + 0.5}] [expr {$base + 2.0}]
                 stack $x $yt 2 4
@@ -549,7 +556,7 @@ proc draw_ota1 {} {
             }
         }
     }
-    set top [expr {$base + 25.4}]
+    set top [expr {$yc_r + $res_half + 1.5}]
 
     # spines and ports along the top edge. The supply spines run the full height as screens, and
     # the twin of a port runs as far up as the port, so that both see the same neighbours
