@@ -318,6 +318,8 @@ proc draw_ota1 {} {
     set track_pitch 0.6
     set spine_pitch 0.9
     set placed {}
+    set drop_places {}
+    set summing_drops {}
     set channels {}
     set widest 0
     foreach {type slots} $rows {
@@ -335,7 +337,15 @@ proc draw_ota1 {} {
             lappend row [concat $slot $x $width]
             lassign [riser_places $x $width] xs xd xg
             lappend risers $source $xs $drain $xd $gate $xg
+            if {$name eq "XDn"} {
+                lappend drop_places [expr {$x + $width / 2.0}]
+            }
             set x [expr {$x + $width}]
+        }
+        # the summing nodes leave through the bottom edge over the pair's end dummies
+        if {"vip" in $risers} {
+            set summing_drops [list vip [lindex $drop_places 0] vin [lindex $drop_places 1]]
+            lappend risers {*}$summing_drops
         }
         lappend placed $row
         lappend channels $risers
@@ -370,7 +380,7 @@ proc draw_ota1 {} {
     }
     set spined {}
     dict for {net count} $seen {
-        if {$count > 1 || $net in $ports} {
+        if {($count > 1 || $net in $ports) && ![dict exists $summing_drops $net]} {
             lappend spined $net
         }
     }
@@ -438,6 +448,10 @@ proc draw_ota1 {} {
         if {$upper ne {}} {
             set upper [list shield {*}$upper shield cmc]
         }
+        # summing nodes on the top tracks, each between two supply tracks
+        if {[dict exists $risers vip]} {
+            set upper {shield vip shield vin shield}
+        }
         set tracks [assign_tracks $risers $spine_x $mirror [list $supply $ring_sides] {} $upper]
         set ntracks [expr {[tcl::mathfunc::max -1 {*}[dict values $tracks]] + 1}]
         set top [expr {$first + ($ntracks - 1) * $track_pitch + 1.2}]
@@ -496,12 +510,26 @@ proc draw_ota1 {} {
                 set xb [expr {min($x + $width - 0.15, [tcl::mathfunc::max {*}[dict get $extent $yr]] + 0.3)}]
                 rect m2 $xa [expr {$yr - 0.14}] $xb [expr {$yr + 0.14}]
                 set yt [expr {$first + [dict get $tracks $net] * $track_pitch}]
+                if {[dict exists $summing_drops $net]} {
+                    stack $xr $yr 2 4
+                    rect m4 [expr {$xr - 0.2}] $yr [expr {$xr + 0.2}] $yt
+                    stack $xr $yt 2 4
+                    continue
+                }
                 stack $xr $yr 2 3
                 rect m3 [expr {$xr - 0.25}] $yr [expr {$xr + 0.25}] $yt
                 stack $xr $yt 2 3
             }
         }
         draw_tracks $risers $tracks $first $track_pitch $spine_x levels [list $supply $ring_sides]
+        if {[dict exists $risers vip]} {
+            foreach {net x} $summing_drops {
+                set yt [expr {$first + [dict get $tracks $net] * $track_pitch}]
+                stack $x $yt 2 4
+                rect m4 [expr {$x - 0.25}] $y [expr {$x + 0.25}] $yt
+                pin $net [expr {[lsearch $ports $net] + 1}] m4 [expr {$x - 0.25}] $y [expr {$x + 0.25}] [expr {$y + 1.0}]
+            }
+        }
         set y [expr {$top + 0.5}]
     }
     rect nwell [expr {-$ring_outer - 0.25}] [expr {$pmos_bottom - 0.25}] [expr {$ring_outer + 0.25}] [expr {$y - 0.25}]
