@@ -62,6 +62,14 @@ proc ring {xa ya xb yb tap contact} {
     }
 }
 
+# metal3 patch tied to vss buses at the given heights, between a metal4 wire and the metal2 below
+proc screen {x y0 y1 taps} {
+    rect m3 [expr {$x - 0.6}] $y0 [expr {$x + 0.6}] $y1
+    foreach y $taps {
+        stack $x $y 2 3
+    }
+}
+
 proc draw_sc1 {} {
     set ports {inp inn refp refn vcm vcmi tpp tpn sump sumn outp outn p1 p1b p2 p2b
                s1 s1b z1 z1b fbp fbpb fbn fbnb vdd vss}
@@ -70,9 +78,10 @@ proc draw_sc1 {} {
     set mirror {inp inn inn inp refp refn refn refp tpp tpn tpn tpp sump sumn sumn sump
                 outp outn outn outp bp_p bp_n bp_n bp_p vcm vcm vcmi vcmi}
 
-    # track gap in a channel, column and row pitch, half width of the centre channel
+    # track gap in a channel, screen between columns, column and row pitch, half width of the centre channel
     set gap 0.5
-    set px [expr {15.95 + 2 * $gap}]
+    set screen 1.4
+    set px [expr {15.95 + 2 * $gap + $screen}]
     set centre [expr {8.4 + $gap}]
     set py 13.0
     set edge [expr {-($centre + 3 * $px) - 6.445}]
@@ -92,7 +101,7 @@ proc draw_sc1 {} {
             nfet Sfbp_p 11 0.15 refp bp_p fbp
             nfet Sfbn_p 11 0.15 refn bp_p fbn
         } \
-        1 [expr {$top_edge + 1.8}] {sump sumn tpp tpn vcmi} {p1 p1b p2 p2b} {
+        1 [expr {$top_edge + 1.8}] {sump shield_a sumn shield_b tpp tpn vcmi} {p1 p1b p2 p2b} {
             pfet Stop_vcmi_p 15 0.35 vcmi tpp p1b
             pfet Stop_sum_p 15 0.35 tpp sump p2b
             nfet Stop_vcmi_p 2 0.15 vcmi tpp p1
@@ -143,6 +152,12 @@ proc draw_sc1 {} {
             set next [expr {$k < 3 ? $origin + $px : -$origin}]
             rect m4 [expr {$sign * ($origin + 5.945)}] [expr {-$py - 1}] [expr {$sign * ($next - 6.05)}] [expr {-$py + 1}]
             rect m3 [expr {$sign * ($origin + 6.0)}] [expr {4 * $py - 1}] [expr {$sign * ($next - 6.0)}] [expr {4 * $py + 1}]
+
+            # screen between the bottom plate tracks and the next column's top plate tracks
+            if {$k == 1 || $k == 2} {
+                set xs [expr {$origin + 8.145 + $gap + (0.305 + $screen) / 2.0}]
+                rect m4 [expr {$sign * ($xs - 0.35)}] [expr {-$py - 1}] [expr {$sign * ($xs + 0.35)}] [expr {4 * $py + 1}]
+            }
             if {$k == 0} {
                 rect m3 [expr {$sign * ($origin + 4.985)}] [expr {-$py}] [expr {$sign * ($origin + 6.445)}] [expr {4 * $py}]
                 continue
@@ -163,6 +178,11 @@ proc draw_sc1 {} {
                 if {[string index $track 0] eq "t"} {
                     rect m4 $xa $start $xb [expr {$end + 0.25}]
                     stack $x $end 2 4
+                    # screen where a top plate track crosses the summing node buses
+                    if {$net in {tpp tpn}} {
+                        screen $x [expr {[dict get $bus sump] - 0.6}] [expr {[dict get $bus shield_b] + 0.25}] \
+                            [list [dict get $bus shield_a] [dict get $bus shield_b]]
+                    }
                 } else {
                     rect m3 $xa $start $xb [expr {$end - 0.3}]
                     stack $x $end 2 3
@@ -179,7 +199,8 @@ proc draw_sc1 {} {
         foreach {type name w l source drain gate} $devices {
             set wmax [expr {max($wmax, $w)}]
         }
-        set near_outer [expr {[dict get $bus [lindex $levels end]] + $side * 0.8}]
+        set last [dict get $bus [lindex $levels end]]
+        set near_outer [expr {$last + $side * ("sump" in $levels ? 1.7 : 0.8)}]
         set near [expr {$near_outer + $side * 1.31}]
         set far_outer [expr {$near + $side * ($wmax + 1.31)}]
         set clock0 [expr {$far_outer + $side * 0.8}]
@@ -214,8 +235,20 @@ proc draw_sc1 {} {
                 foreach {net xa xb} [list $source [expr {$x - $inner - 0.34}] [expr {$x - $inner}] \
                                           $drain [expr {$x + $inner}] [expr {$x + $inner + 0.34}]] {
                     set xc [expr {($xa + $xb) / 2.0}]
-                    rect m1 $xa $far $xb [expr {[dict get $bus $net] - $side * 0.17}]
-                    stack $xc [dict get $bus $net] 1 2
+                    set y [dict get $bus $net]
+                    if {$net in {sump sumn}} {
+                        # the summing nodes pass the other buses on metal4 over a screen
+                        set yd [expr {$last + 1.0}]
+                        rect m1 $xa $far $xb $yd
+                        stack $xc $yd 1 4
+                        rect m4 [expr {$xc - 0.2}] $y [expr {$xc + 0.2}] $yd
+                        stack $xc $y 2 4
+                        screen $xc [expr {[dict get $bus shield_b] - 0.25}] [expr {$last + 0.3}] \
+                            [list [dict get $bus shield_b]]
+                    } else {
+                        rect m1 $xa $far $xb [expr {$y - $side * 0.17}]
+                        stack $xc $y 1 2
+                    }
                     dict lappend reach $net $xc
                 }
                 rect m1 [expr {$x - 0.115}] [expr {$far + $side * 0.25}] [expr {$x + 0.115}] [dict get $bus $gate]
@@ -242,6 +275,9 @@ proc draw_sc1 {} {
             set y [expr {($near_outer + $far_outer) / 2.0}]
             stack $x $y 1 3
             rect m3 [expr {$x - 0.5}] $y [expr {$x + 0.5}] [expr {$side > 0 ? $top_edge - 0.5 : $bottom_edge + 0.5}]
+            if {$side > 0} {
+                lappend screen_taps $x
+            }
         }
     }
 
@@ -260,6 +296,15 @@ proc draw_sc1 {} {
             pin $net $index m2 [expr {$xb - 1.0}] [expr {$y - $half}] $xb [expr {$y + $half}]
         }
         rect m2 $xa [expr {$y - $half}] $xb [expr {$y + $half}]
+    }
+
+    # vss buses beside the summing node buses
+    foreach net {shield_a shield_b} {
+        set y [dict get $bus $net]
+        rect m2 $edge [expr {$y - 0.25}] [expr {-$edge}] [expr {$y + 0.25}]
+        foreach x $screen_taps {
+            stack $x $y 2 3
+        }
     }
 
     # vdd ring
