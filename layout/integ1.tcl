@@ -381,6 +381,10 @@ proc draw_ota1 {} {
             set width [slot_width $slot $gap]
             lappend row [concat $slot $x $width]
             lassign [riser_places $x $width] xs xd xg
+            # a summing node's gate riser sits between its own source and drain risers
+            if {$gate in {vip vin}} {
+                lassign [list $xd $xg] xg xd
+            }
             lappend risers $source $xs $drain $xd $gate $xg
             if {$name eq "XDn"} {
                 lappend drop_places [expr {$x + $width / 2.0}]
@@ -395,6 +399,16 @@ proc draw_ota1 {} {
         lappend placed $row
         lappend channels $risers
     }
+
+    # the tail comes down to the pair's channel under the fixed tail's drain riser, with no spine
+    # that would pass the replica pair and the summing node drops on one side only
+    foreach slot [lindex $placed 1] {
+        lassign $slot name kind w l nf source drain gate x width
+        if {$name eq "XMt0"} {
+            set link_x [lindex [riser_places $x $width] 1]
+        }
+    }
+    lset channels 0 [concat [lindex $channels 0] [list tail $link_x]]
     set ring_inner [expr {$widest / 2.0 + 0.8}]
     set ring_outer [expr {$ring_inner + 0.41}]
 
@@ -425,7 +439,7 @@ proc draw_ota1 {} {
     }
     set spined {}
     dict for {net count} $seen {
-        if {($count > 1 || $net in $ports) && ![dict exists $summing_drops $net]} {
+        if {($count > 1 || $net in $ports) && ![dict exists $summing_drops $net] && $net ne "tail"} {
             lappend spined $net
         }
     }
@@ -527,6 +541,10 @@ proc draw_ota1 {} {
             set yg [expr {$yc + $w / 2.0 + 0.33}]
             set pitch [expr {$l + 0.29}]
             lassign [riser_places $x $width] xs xd xg
+            # a summing node's gate riser sits between its own source and drain risers
+            if {$gate in {vip vin}} {
+                lassign [list $xd $xg] xg xd
+            }
             set flip [expr {$xc > 0.01 && $nf % 2}]
             set extent [dict create $ys [list $xs] $yd [list $xd] $yg [list $xg]]
             for {set k 0} {$k <= $nf} {incr k} {
@@ -564,10 +582,15 @@ proc draw_ota1 {} {
                 stack $xr $yr 2 3
                 rect m3 [expr {$xr - 0.25}] $yr [expr {$xr + 0.25}] $yt
                 stack $xr $yt 2 3
+                if {$name eq "XMt0" && $net eq "tail"} {
+                    rect m3 [expr {$xr - 0.25}] $link_y [expr {$xr + 0.25}] $yr
+                }
             }
         }
         draw_tracks $risers $tracks $first $track_pitch $spine_x levels [list $supply $ring_sides]
         if {[dict exists $risers vip]} {
+            set link_y [expr {$first + [dict get $tracks tail] * $track_pitch}]
+            stack $link_x $link_y 2 3
             foreach {net x} $summing_drops {
                 set yt [expr {$first + [dict get $tracks $net] * $track_pitch}]
                 stack $x $yt 2 4
