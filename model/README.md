@@ -58,7 +58,7 @@ the ideal loop with the nominal trim.
 | phase_ns | ns | 94 | length of the integrating phase p2 |
 | slew1_idle_v_us, slew2_idle_v_us | V/µs | 1e9 | differential slew rate at idle bias |
 | slew1_boost_v_us, slew2_boost_v_us | V/µs | 1e9 | differential slew rate at full boost |
-| boost1_threshold_mv, boost2_threshold_mv | mV | 0 | summing-node differential at which the supply current, falling back after a step, is half boosted; 1000 where no step boosts it to twice its idle level |
+| boost1_threshold_mv, boost2_threshold_mv | mV | 0 | summing-node differential at which the tail current, falling back after a step, is half boosted, from the steps whose tail current peaks at twice its idle or more; the characterisation stops with an error where a step does not boost that far |
 | clip1_v, clip2_v | V | 1.8 | differential output range of each integrator |
 | offset_mv | mV | 0 | input-referred offset at trim code 0 |
 | trim0_mv to trim4_mv | mV | 0.5 × 2^k | offset added by trim bit k |
@@ -79,7 +79,7 @@ corner's models and netlist:
 |---|---|---|
 | gain, clip | ota1_ac, ota2_ac | a DC sweep of the output target past the peak swing; the range ends where the incremental gain falls to 40 dB |
 | bandwidth, beta | integ1_loop, integ2_loop | the p2 network at idle only; β is the loop gain at 1 kHz over the amplifier gain |
-| slew, threshold, phase_ns | integ1_step, integ2_step | two runs that end after the steps, with the boost port held at vss (idle) and free (boosted); the slew rate is the slower direction's rate from 20 % to 80 % of the step |
+| slew, threshold, phase_ns | integ1_slew, integ2_slew | the slew benches' decks: a balanced run for the idle levels, a run with both rectifier nodes (boost and x2) held at those levels (idle slew), and a free run (boosted slew and threshold); the slew rate is the slower direction's rate from 20 % to 80 % of the step |
 | offset, trim | offset | codes 0, +1, +2, +4, +8, +16 and -32, each bit alone |
 | noise | noise | unchanged, reduced by `measure.noise` |
 
