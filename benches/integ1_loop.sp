@@ -33,7 +33,7 @@ Rt5 vss t5 1k
 Rinp vcm inp 500
 Rinn vcm inn 500
 
-* full boost: the rectifier diode forced to the 6 uA that a fully switched replica gives it at tt, peak of the step bench
+* full boost: the rectifier diode forced to the 12.5 uA that a fully switched replica gives it at ff_cold, the largest of the five corners
 Iboost vdd boost {boost_current}
 
 
@@ -83,7 +83,7 @@ foreach phase 2 1
     end
     if $boosted = 1
       set state = boost
-      alterparam boost_current=6u
+      alterparam boost_current=12.5u
     else
       set state = idle
       alterparam boost_current=0

@@ -94,11 +94,22 @@ foreach point 0 1
   * string keeps only six digits, 1 uV at vcmc, which can leave the outputs tens of mV off vcm
   * at the peak swing. 0.5 mV and then 50 uV steps each run one step past the bracket that the
   * sweep before found, because its last point may fall just short of the point where the
-  * error changed sign. Halving then brings the bracket under 0.1 uV.
+  * error changed sign. Halving then brings the bracket under 0.1 uV. Each halving run starts
+  * from the first point of the 50 uV sweep, whose branch is known, and steps once to the middle,
+  * so its width never falls to zero where a level rounds to six digits.
   alter @vcmc[dc] = $cmc_low
   dc vcmf 0 $fine_high 0.5m
   let centre_error = (v(outp)+v(outn))/2 - v(vcm)
   let level = v(cmc_dc) - v(cmc_coarse)
+  let last = length(centre_error) - 1
+  if centre_error[0] <= 0
+    echo "search: the outputs sit below vcm at the start of the 0.5 mV sweep"
+    quit 1
+  end
+  if centre_error[last] > 0
+    echo "search: the outputs stay above vcm over the 0.5 mV sweep"
+    quit 1
+  end
   let k = 0
   while centre_error[k] > 0
     let k = k + 1
@@ -106,9 +117,42 @@ foreach point 0 1
   let bracket = level[k-1]
   set fine_near = "$&bracket"
   let bracket = level[k] + 50u
-  dc vcmf $fine_near $&bracket 50u
+  set fine_top = "$&bracket"
+  dc vcmf $fine_near $fine_top 50u
   let centre_error = (v(outp)+v(outn))/2 - v(vcm)
+
+  * a sweep that starts on its own operating point can land on the latched solution, with the
+  * outputs already under vcm at its first point; it is then run again from the coarse level,
+  * whose first point the 0.5 mV sweep found above vcm
+  if centre_error[0] <= 0
+    dc vcmf 0 $fine_top 50u
+    let centre_error = (v(outp)+v(outn))/2 - v(vcm)
+    set fine_near = 0
+  end
   let level = v(cmc_dc) - v(cmc_coarse)
+  let last = length(centre_error) - 1
+  if centre_error[0] <= 0
+    echo "search: the outputs sit below vcm at the start of the 50 uV sweep"
+    quit 1
+  end
+
+  * the 0.5 mV sweep can find its crossing early where a coarse step jumps branches, so a
+  * 50 uV sweep that stays above vcm is extended upwards, again from the coarse level
+  foreach extension 1 2 3 4
+    if centre_error[last] > 0
+      let bracket = $fine_top + 1m
+      set fine_top = "$&bracket"
+      dc vcmf 0 $fine_top 50u
+      let centre_error = (v(outp)+v(outn))/2 - v(vcm)
+      let level = v(cmc_dc) - v(cmc_coarse)
+      let last = length(centre_error) - 1
+      set fine_near = 0
+    end
+  end
+  if centre_error[last] > 0
+    echo "search: the outputs stay above vcm over the 50 uV sweep"
+    quit 1
+  end
   let k = 0
   while centre_error[k] > 0
     let k = k + 1
@@ -120,8 +164,8 @@ foreach point 0 1
   foreach halving 1 2 3 4 5 6 7 8 9 10
     let middle = ($fine_low + $fine_high)/2
     set fine_middle = "$&middle"
-    let width = $fine_middle - $fine_low
-    dc vcmf $fine_low $fine_middle $&width
+    let width = $fine_middle - $fine_near
+    dc vcmf $fine_near $fine_middle $&width
     let last = length(v(outp)) - 1
     let centre_error = (v(outp)[last]+v(outn)[last])/2 - v(vcm)[last]
     if centre_error > 0

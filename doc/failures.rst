@@ -474,3 +474,41 @@ Release ratio against a shorted boost port
    0.35 at tt and 0.5 at ss_hot, a figure that cannot fail. The ratio read
    against a balanced run with ``boost`` free is 0.997 to 0.999 at every
    corner. The row needs the balanced run with ``boost`` free.
+
+Full-boost margin read at half the rectifier current
+   ``integ1_loop`` forced 6 uA into the ``boost`` diode for its full-boost
+   runs. With the replica pair held fully switched (0.3 V across its gates,
+   operating point), the diode carries 7.4 uA at tt in ngspice's default mode and 8.0 uA at
+   ss_cold and 12.5 uA at ff_cold in the mode that signoff runs, so the bench read
+   the margin at about half the real current at the fast corners. The
+   replica's boost mirrors (a quarter unit each) close a positive loop whose
+   gain is about 0.6 at ff and 0.38 at ss, which spreads the current. At
+   12.5 uA the margin in p1 is 30.0 degrees at ss_cold (crossing 243 MHz)
+   and 32.7 degrees at ff_cold, against 47.1 and 53.2 at 6 uA. The bench now
+   forces 12.5 uA, the ff_cold figure, and ``pm_boost_ota1`` is not met
+   with this amplifier.
+
+Replica boost mirrors, Miller capacitor and nulling resistor against the slew
+   Lengthening the replica's boost mirrors to l = 2 um narrows the
+   full-switch current to 6.4 to 7.5 uA over the corners. With Cc at
+   w = l = 23 um (1.07 pF) and the nulling resistor at l = 24 um, the
+   copied ``integ1_loop`` at 7.5 uA gives at least 51.2 degrees at full
+   boost (ss_cold) and 53.1 degrees idle (ff_hot). The slew ratio of
+   ``integ1_slew`` then falls from 3.19 to 2.80 at ss_cold and from 3.05 to
+   2.69 at ff_hot, so the change was not kept. The nulling resistor sets both
+   ends: a smaller one lifts the full-boost margin at ss_cold, where the
+   resistor is high and 1/gm2 at boost is low, and lowers the idle margin
+   at ff_hot, where the resistor is low and 1/gm2 is high (l = 20 um: 61.2
+   and 43.0 degrees). More sink units lower 1/gm2 at boost and pull the
+   crossing up (10 units a side: 34.1 degrees at ss_cold).
+
+Common-mode search at the peak swing at ss_cold
+   ``ota1_ac`` at ss_cold stopped on a zero-width sweep. The 50 uV sweep
+   starts from its own operating point, lands on the latched solution with the
+   outputs already under vcm, and the bracket it returns has no width. Each
+   sweep now checks that it starts above vcm and ends below it, runs again
+   from the coarse level when it starts below, and each halving run starts
+   from the 50 uV sweep's first point. At ss_cold the peak-swing point still
+   does not measure: the final operating point at the level found sits
+   500 mV from vcm, so the bench stops with that message. tt and ff_hot give
+   the same figures as before.
