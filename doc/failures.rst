@@ -477,10 +477,12 @@ Release ratio against a shorted boost port
 
 Full-boost margin read at half the rectifier current
    ``integ1_loop`` forced 6 uA into the ``boost`` diode for its full-boost
-   runs. With the replica pair held fully switched (0.3 V across its gates,
-   operating point), the diode carries 7.4 uA at tt in ngspice's default mode and 8.0 uA at
-   ss_cold and 12.5 uA at ff_cold in the mode that signoff runs, so the bench read
-   the margin at about half the real current at the fast corners. The
+   runs. In an operating point of the amplifier alone with the replica pair
+   fully switched (0.3 V across its gates), the diode carries 8.0 uA at
+   ss_cold and 12.5 uA at ff_cold in the compatibility mode that signoff
+   runs, and 9.3, 6.8 and 12.1 uA at tt, ss_hot and ff_hot in ngspice's
+   default mode. The bench read the margin at about half the real current
+   at the fast corners. The
    replica's boost mirrors (a quarter unit each) close a positive loop whose
    gain is about 0.6 at ff and 0.38 at ss, which spreads the current. At
    12.5 uA the margin in p1 is 30.0 degrees at ss_cold (crossing 243 MHz)
