@@ -110,10 +110,11 @@ def slew_rate(time, difference, steps):
 
 def boost_threshold(time, summing, tail_current, steps, idle_tail, edge):
     """Summing-node magnitude at which the tail current, falling back after a step, passes half its
-    boost above idle; the median over the steps whose tail peaks after the edge at twice its idle."""
+    boost above idle; the median over the steps whose tail peaks at twice its idle. Both phase edges
+    ring, so an edge time after the start and before the end of each step is left out."""
     levels = []
     for start, stop, _ in steps:
-        times, current = wavefile.interval(time, np.abs(tail_current), start + edge, stop, "boost window")
+        times, current = wavefile.interval(time, np.abs(tail_current), start + edge, stop - edge, "boost window")
         peak = int(np.argmax(current))
         if current[peak] < 2 * idle_tail:
             continue

@@ -98,8 +98,9 @@ def test_boost_threshold_known_answer():
     later = time >= 100e-9
     summing[later] = -0.3 * np.exp(-(time[later] - 100e-9) / 10e-9)
     current[later] = 20e-6 + 18e-6 * np.clip((np.abs(summing[later]) - 0.05) / 0.15, 0, 1)
-    # a ringing spike at the edge, which the first ns leaves out
+    # ringing spikes at both edges, which the first and last ns leave out
     current[time < 0.5e-9] = 500e-6
+    current[(time > 98.6e-9) & (time < 99e-9)] = 500e-6
     steps = [(0.0, 99e-9, 1), (100e-9, 199e-9, -1)]
     assert blocks.boost_threshold(time, summing, current, steps, 20e-6, 1e-9) == pytest.approx(0.125, abs=1e-4)
     assert blocks.boost_threshold(time, summing, current, steps[::-1], 20e-6, 1e-9) == pytest.approx(0.125, abs=1e-4)
