@@ -514,3 +514,61 @@ Common-mode search at the peak swing at ss_cold
    does not measure: the final operating point at the level found sits
    500 mV from vcm, so the bench stops with that message. tt and ff_hot give
    the same figures as before.
+
+Drawn core
+----------
+
+Summing-node spines beside switching nets
+   The drawn ``ota1`` ran ``vip`` and ``vin`` up the sides on metal3 spines
+   0.9 um from the spines of ``vop``, ``boost``, ``von`` and ``x2``, and the
+   replica's boost mirrors sat beside the replica pair. The extracted core
+   had 9.60 fF from ``vip`` to ``boost``, 9.65 fF from ``vin`` to ``x2`` and
+   7.73 fF from each summing node to its output. In ``sc1`` the ``sumn`` bus
+   lay beside the ``tpp`` bus (3.37 fF), and the Ci top-plate tracks ran
+   0.3 um from the Cs bottom-plate tracks of the next column (2.27 fF to
+   ``bp_p`` and ``bp_n``). The summing nodes of ``ota1`` now leave through
+   the bottom edge from the top tracks of the pair's channel, each between
+   two vss tracks, and the replica's boost mirrors sit in the tail row. In
+   ``sc1`` vss buses lie beside the summing-node buses, vss metal4 screens
+   run between the columns, and vss metal3 patches lie where a top-plate
+   track crosses a summing-node bus and where a switch's summing-node wire
+   passes the ``tpp``, ``tpn`` and ``vcmi`` buses. ``signoff sim signoff/dsmon.toml couplings`` gives
+   0.20 fF (``vin`` to ``a1``) and 0.45 fF (``sumn`` to ``p2b``, the gate of
+   its own top-plate switch), and ``integ1_step`` at tt gives a
+   ``settle_tail_mv`` of 0.0024 on the extracted core.
+
+Unequal tail coupling of the input pair
+   The first redraw gave 5.30 fF from ``vip`` to ``tail`` and 3.96 fF from
+   ``vin``. The tail track ran to a spine on the left past the replica's
+   gate riser and the ``vip`` drop, and in the ABBA row every gate riser of
+   the outer pieces stood beside a tail riser of the inner ones. Metal4 gate
+   risers gave 4.54 and 3.80 fF. The tail now comes straight down from the
+   fixed tail's drain riser, and each gate riser of the pair sits between its
+   own source and drain risers (4.24 and 3.93 fF). The rest comes from the
+   order of the two summing-node tracks, which is not mended.
+
+Wider plate track gap in sc1
+   Raising the gap between the plate tracks of a column from 0.5 to 1.2 um
+   lowered ``outp`` to ``outn`` from 23.7 to 18.4 fF and ``sump`` to
+   ``sumn`` from 15.4 to 10.4 fF, and ``integ1_step`` on the extracted core
+   went from 74.9 to 74.4 ns at tt and from 76.5 to 76.0 ns at ff_hot. It
+   cost 9.8 um of width, so it was not kept.
+
+Order of the boost spines
+   With the ``boost`` and ``x2`` spines outermost, ``vop`` to ``boost`` fell
+   from 12.0 to 4.5 fF, but the longer tracks raised the wiring of ``boost``
+   from 64.9 to 66.9 fF. ``integ1_step`` at tt gave 75.6 ns against 74.9 ns
+   and ``integ1_slew`` a ratio of 2.96 against 3.04 (extracted core). With
+   them innermost the wiring fell to 61.6 fF, but 6.1 fF of it went to
+   ``a1`` (75.9 ns, 2.98). Both orders were dropped.
+
+Extracted settling margin
+   On the extracted core ``integ1_step`` settles in 74.9 ns at tt and
+   76.5 ns at ff_hot (69.2 ns at ss_hot), against 60.9 ns on the schematic at
+   tt. Copies of the deck at tt with classes of extracted capacitors removed
+   (74.7 ns with all of them) gave 66.7 ns without those of ``ota1`` and
+   66.7 ns without those of ``sc1``. Within ``sc1``, the wiring of ``outp``
+   and ``outn`` is worth 4.0 ns, and all of its wiring but the plate fringes
+   5.2 ns. Within ``ota1``, ``boost`` and ``x2`` are worth
+   1.9 ns, ``a1`` and ``a2`` (with 39.5 fF of Miller capacitor fringe a side)
+   2.1 ns and ``vop`` and ``von`` 1.1 ns. This is not mended.

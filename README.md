@@ -105,21 +105,56 @@ wiring between cells.
 
 | Cell | Size | Area |
 |---|---|---|
-| ota1 | 129.5 um x 128.1 um | 16,613 um2 |
-| sc1 | 132.4 um x 147.0 um | 19,457 um2 |
+| ota1 | 122.6 um x 134.3 um | 16,477 um2 |
+| sc1 | 140.8 um x 150.9 um | 21,241 um2 |
 
 In `ota1` the input pair is drawn ABBA from two-finger pieces with a dummy at
-each end, and the replica pair sits beside it. The first-stage loads and the
-CMFB diode sit side by side between dummies, the boost loads are interleaved
-finger by finger, and the two output devices are mirror images. Each row has
-its own substrate or well tap ring. The clock tracks run at the top of their
-channels between two supply tracks, and the clock spines sit on the right,
-while `cmc`, which only the CMFB capacitors hold, has its spine on the left
-behind a vdd spine. In `sc1` the 24 units of Cs and Ci form a common-centroid
-array inside a ring of 24 shorted dummy units, and the right half mirrors the
-left, so that the plate nets of both sides see the same wiring. The areas come
-from `signoff run signoff/integ1.toml --only drc,lvs`. `make layout-png` draws
-the views below with KLayout.
+each end, and the replica pair sits beside it. Above the pair come the tail
+mirrors with the replica's tail, the second-stage sinks with their boost
+units, the rectifiers, subtractor, keep-alive and CMFB switches, and then the
+PMOS rows of the subtractor and boost loads and of the first-stage loads and
+output devices, so that the rows that `boost` and `x2` reach lie together.
+The first-stage loads and the CMFB diode sit side by side between dummies, the
+boost loads are interleaved finger by finger, and the two output devices are
+mirror images. Each row has its own substrate or well tap ring. The clock
+tracks run at the top of their channels between two supply tracks, and the
+clock spines sit on the right, while `cmc`, which only the CMFB capacitors
+hold, has its spine on the left behind a vdd spine.
+
+The summing nodes `vip` and `vin` have no spines. They take the top tracks of
+the pair's channel, each between two vss tracks, rise from their gates on
+metal4 between each device's own source and drain risers, and leave through
+the bottom edge on metal4 over the pair's end dummies, where their ports are.
+The tail reaches the pair's channel straight down from the drain riser of the
+fixed tail device.
+
+In `sc1` the 24 units of Cs and Ci form a common-centroid array inside a ring
+of 24 shorted dummy units, and the right half mirrors the left, so that the
+plate nets of both sides see the same wiring. A vss metal4 screen runs
+between each column's bottom-plate tracks and the next column's top-plate
+tracks. Above the array the `sump` and `sumn` buses lie nearest the array with
+a vss bus beside each. The top-plate tracks of `tpp` and `tpn` cross them over
+vss metal3 patches, and the top-plate switches reach them on metal4 over vss
+metal3 patches where they pass the `tpp`, `tpn` and `vcmi` buses.
+
+The `couplings` bench reads the extracted netlists and prints, for each cell,
+the largest capacitance from a summing node to a switching net and, apart, the
+largest to the input devices' own terminals. The rows `summing_coupling_ota1`
+and `summing_coupling_sc1` hold the first under 0.5 fF.
+
+| Cell | Worst switching net | Own terminals |
+|---|---|---|
+| ota1 | 0.20 fF (vin to a1) | 4.24 fF (vip to tail) |
+| sc1 | 0.45 fF (sumn to p2b, the gate of its own top-plate switch) | 2.36 fF (sump to tpp) |
+
+The Miller capacitors (21 um square) extract with 39.5 fF of fringe a side.
+On the extracted core `integ1_step` settles in 74.9 ns at tt against 60.9 ns
+on the schematic, and `integ1_slew` gives a slew ratio of 3.04 against 3.31.
+The areas come from `signoff run signoff/integ1.toml --only drc,lvs`, the
+couplings from `signoff sim signoff/dsmon.toml couplings` and the fringe from
+`signoff extract signoff/integ1.toml ota1`, all on the drawn core as
+committed, and the step and slew figures from `signoff sim` of each bench at
+tt. `make layout-png` draws the views below with KLayout.
 
 ![ota1](doc/ota1_layout.png) ![sc1](doc/sc1_layout.png)
 
