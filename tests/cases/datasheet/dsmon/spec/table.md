@@ -38,6 +38,8 @@
 | second amplifier's rectifier currents at the end of the hold after every full-scale step over their idle currents, the one furthest from 1 | 0.9 to 1.1 | 0.962 |  | ff_hot | 0.962 | 0.962 | met on the schematic |
 | first integrator's slew with the adaptive bias free over its slew with both rectifier outputs held at their idle levels, the same full-scale steps, the slower direction of each | at least 2.5 | 2.71 |  | ss_cold | 2.71 | 2.71 | met on the schematic |
 | second integrator's slew with the adaptive bias free over its slew with both rectifier outputs held at their idle levels | at least 2.5 | 2.64 |  | ss_cold | 2.64 | 2.64 | met on the schematic |
+| largest extracted capacitance from ota1's summing nodes (vip, vin) to any net but the supplies, the other summing node and the input devices' own terminals | at most 0.5 | 0.2019 | fF | tt | 0.2019 | 0.2019 | met |
+| largest extracted capacitance from sc1's summing nodes (sump, sumn) to any net but the supplies, the other summing node, the outputs that Ci ties them to and their own top-plate switch terminals | at most 0.5 | 0.4463 | fF | tt | 0.4463 | 0.4463 | met |
 | first amplifier's supply current after full-scale steps over its idle current, every mismatch sample: the replica pair and its small mirrors must not hold the bias in boost | at most 1.1 (8 samples) | 1.02 |  | tt_sample_3 | 1.02 | 1.02 | met on the schematic |
 | second amplifier's supply current after full-scale steps over its idle current, every mismatch sample | at most 1.1 (8 samples) | 1.018 |  | tt_sample_5 | 1.018 | 1.018 | met on the schematic |
 | first amplifier's common-mode control level from its refresh level, every mismatch sample | at most 20 mV (8 samples) | 12.4 | mV | tt_sample_2 | 12.4 | 12.4 | met |
