@@ -319,6 +319,8 @@ proc draw_sc1 {} {
 }
 
 proc draw_ota1 {} {
+    # inner nets that the benches probe keep their names through extraction
+    set ::probed {x2 tail r1 r2 rtail pbst a1 a2}
     set ports {vip vin vop von vcm ibias boost cmc p1 p1b p2 p2b vdd vss}
     set pairs {a1 a2 vop von vip vin boost x2 r1 r2 na nb cb1t cb2t cb1b cb2b}
     foreach {left right} $pairs {
@@ -810,6 +812,10 @@ proc draw_tracks {risers tracks first pitch spine_x levels_name supply} {
             dict lappend levels $net $y
         }
         rect m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.25}] [expr {$y - 0.14}] [expr {[tcl::mathfunc::max {*}$xs] + 0.25}] [expr {$y + 0.14}]
+        if {$net in $::probed} {
+            label $net c m2
+            set ::probed [lsearch -all -inline -not -exact $::probed $net]
+        }
     }
 }
 
