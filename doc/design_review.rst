@@ -216,3 +216,104 @@ the five corners on the schematic of the present cells.
      - hides an offset error
      - The read instants are computed from the deck's parameters.
      - ``offset`` at every corner and over 30 mismatch samples.
+
+Cases of the review of the drawn core
+-------------------------------------
+
+Once both configurations signed off, the drawn core, the model, the cells and
+the project's records were read again, with runs of copied benches (the first
+integrator with couplings removed, the model with slipped copies). The cases
+below concern the adaptive bias, the drawn core and the benches. Each fix is
+covered by the rows and runs named in the last column, at the five corners in
+the CI run that the README's results give.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - The adaptive bias barely raised the slew. In a capacitive gain of -1
+       ``ota1`` slewed at 14.9 V/us with the bias working and 12.5 V/us with
+       both rectifier nodes held at vss (1.19), and the step's peak supply
+       current was the output PMOS's. The characterisation found no step that
+       doubled the supply current at any corner. ``ota1`` idled at 121 uA.
+     - the adaptive bias did not work; the rows passed on class-A current
+     - Both amplifiers were redesigned: small fast rectifier units, boost
+       mirrors at L = 0.5 um into the tail, the first-stage loads and both
+       second-stage sinks, a replica without feedback from the rectifiers, so
+       that full boost is a fixed multiple of the replica tail, and a
+       follower keep-alive on each rectifier node. The idle currents were then
+       cut.
+     - Rows ``slew_boost_ota1`` and ``slew_boost_ota2`` from ``integ1_slew``
+       and ``integ2_slew`` (free against both rectifier nodes held at their
+       idle levels, with the tail current's peak over idle beside it);
+       ``idle_ua`` of both step benches; rows ``power``, ``pm_boost_ota1`` and
+       ``pm_boost_ota2`` with the loop benches forcing the fully switched
+       rectifier current.
+   * - 18
+     - The rectifier nodes kept the last step for hundreds of ns, and the
+       release ratio summed the supply current, so one node's excess and the
+       other's deficit cancelled. Settling was read only on steps after four
+       zero cycles.
+     - settling margin lost unseen
+     - The keep-alive followers clamp the node that is switched off and feed
+       both at idle. The step benches read each rectifier's current through a
+       sense device at the end of every hold phase, and settle also on a
+       full-scale step that directly follows an opposite one.
+     - Rows ``rectifier_release_ota1`` and ``rectifier_release_ota2`` (0.9 to
+       1.1); ``settle`` as the worse of both kinds of step; the release rows
+       and their mismatch rows.
+   * - 19
+     - The drawn ``ota1`` ran its summing-node spines beside ``boost``,
+       ``x2``, ``vop`` and ``von`` (up to 9.65 fF), which left a slow tail on
+       x1 (1.03 mV at 100 ns at tt). In ``sc1`` the summing-node buses ran
+       beside ``tpp`` and the bottom-plate tracks (3.37 fF).
+     - settling margin lost, and a memory the model lacks
+     - ``vip`` and ``vin`` leave the pair's row on top tracks between vss
+       tracks, with no side spines; ``sc1`` has vss buses beside its summing
+       buses and screens between its capacitor columns. What remains to the
+       input devices' own terminals is the gate fingers' fringe to their own
+       source and drain strips, printed apart.
+     - Rows ``summing_coupling_ota1`` and ``summing_coupling_sc1`` (under
+       0.5 fF) from the ``couplings`` bench on the extracted netlists;
+       ``settle_tail_mv`` of ``integ1_step``, the error at twice the settling
+       time.
+   * - 20
+     - Benches shared results: the characterisation's deck outputs were kept
+       under build/decks by a hash and copied between the modulator, sndr and
+       characterisation benches and across runs.
+     - a figure could come from another bench's simulation
+     - The store is removed. Every bench simulates its own decks in its own
+       run folder, and each command bench runs its decks side by side.
+     - ``tests/test_deck.py``; the run folders of every bench.
+   * - 21
+     - ``make`` on a fresh clone stopped because the layout had not been
+       drawn.
+     - the main job failed for a new user
+     - The main job draws the layout first.
+     - ``make`` on a fresh clone with an empty HOME.
+   * - 22
+     - ``measure/step.py`` returned a settle time of 0.0 for a step that never
+       left the band, and ``tests/test_deck.py`` skipped without ngspice.
+     - a row and a test that passed without measuring
+     - A step that does not move is an error, and the deck test runs ngspice
+       or fails.
+     - ``tests/test_step.py`` and ``tests/test_deck.py``.
+   * - 23
+     - The characterisation substituted a 1000 mV boost threshold where no step
+       boosted, so the model never used its boosted slew.
+     - the model's slew branch was dead
+     - The boosted slew and threshold come only from steps whose tail current
+       peaks at twice its idle or more, and a step that does not is an error.
+     - The ``characterisation``, ``modulator`` and ``sndr`` benches at every
+       corner; ``tests/test_blocks.py``.
+
+The same review's cases on the trim step of the undrawn unit, the model's
+feedback factor, the model rows that cannot fail and the model slips that no
+test catches concern the trim array and the model, which are not changed here.
+The undrawn trim array stands in ``signoff/pending``.
