@@ -72,10 +72,10 @@ Rt5 vss t5 1k
 * rectifier sense: one diode finger held at each rectifier node's voltage carries that diode's current per finger
 Erboost rboost 0 boost1 0 1
 Vrboost rboost rboost_d 0
-Xrboost rboost_d rboost vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ one finger of the boost diode
+Xrboost rboost_d rboost vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one finger of the boost diode
 Erx2 rx2 0 xinteg1.xota.x2 0 1
 Vrx2 rx2 rx2_d 0
-Xrx2 rx2_d rx2 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ one finger of the x2 diode
+Xrx2 rx2_d rx2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one finger of the x2 diode
 
 Xphases clk v vb cal p1 p1b p1d p1db p2 p2b p2d p2db s1 s1b z1 z1b fbp fbpb fbn fbnb vdd vss phases
 Xinteg1 inp inn refp refn vcm vcmi trimlo trimhi t0 t1 t2 t3 t4 t5 x1p x1n ibias1 boost1 cmc1
