@@ -33,7 +33,7 @@ Rt5 vss t5 1k
 Rinp vcm inp 500
 Rinn vcm inn 500
 
-* full boost: the rectifier diode forced to the 12.5 uA that a fully switched replica gives it at ff_cold, the largest of the five corners
+* full boost: the rectifier diode forced to 11 uA, above the 9.8 to 10.5 uA that a fully switched replica gives it over the five corners (ff_hot the largest)
 Iboost vdd boost {boost_current}
 
 
@@ -83,7 +83,7 @@ foreach phase 2 1
     end
     if $boosted = 1
       set state = boost
-      alterparam boost_current=12.5u
+      alterparam boost_current=11u
     else
       set state = idle
       alterparam boost_current=0

@@ -10,15 +10,15 @@ XM1 a1 vip tail vss sky130_fd_pr__nfet_01v8 w=32 l=2 nf=4 ad=9.28 as=9.28 pd=64.
 XM2 a2 vin tail vss sky130_fd_pr__nfet_01v8 w=32 l=2 nf=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ weak inversion at 10 uA, so full boost raises gm only about 2x
 
 * tail
-XMt0 tail ibias vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 10 uA fixed, 1:1 with the reference; the keep-alive adds about 8 uA through the 24 boost units, 18.5 uA idle at tt
-XMtb1 tail boost vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=12 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 12 rectifier units; L=0.5 keeps the gate load of the rectifier node small, so the boost arrives within a few ns
-XMtb2 tail x2 vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=12 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 12 units, other polarity
+XMt0 tail ibias vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 10 uA fixed, 1:1 with the reference; the keep-alive adds about 3 uA through the 8 boost units
+XMtb1 tail boost vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 4 rectifier units: the first stage slews on them, and each unit more raises gm1 at full boost and costs about 3 degrees of the p1 margin there; L=0.5 keeps the gate load of the rectifier node small, so the boost arrives within a few ns
+XMtb2 tail x2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 4 units, other polarity
 
 * first-stage loads
 XML1 a1 pcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ lvt, and W=16 for 0.25 V of vdsat: their vsd is Mo's vsg, 0.42 V at ff, 1.62 V and 110 C, where W=8 left 59 dB at the peak swing
 XML2 a2 pcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 32 um2 keeps the loads under 1 mV of input offset
-XMLB1 a1 pbst vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2.5x the pbst diode, 5 rectifier units: a little under half the tail boost, so the cmfb only ever adds load current
-XMLB2 a2 pbst vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ keeps the first stage nearly balanced at every boost level
+XMLB1 a1 pbst vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 nf=3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 1.5x the pbst diode, 1.5 rectifier units a side: a little under half the tail boost, so the cmfb only ever adds load current
+XMLB2 a2 pbst vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 nf=3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ keeps the first stage nearly balanced at every boost level
 
 * common-mode control of the loads
 XMcm pcm cmc vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 2.5 uA when cmc sits at the ibias level, about half the fixed load current
@@ -38,20 +38,18 @@ XMsb22 von x2 vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=6 ad=3.48 as=3.48 pd
 * miller compensation
 XCc1 a1 m1 sky130_fd_pr__cap_mim_m3_1 w=21 l=21 $ 0.89 pF for the idle crossing at the lower first-stage gm
 XCc2 a2 m2 sky130_fd_pr__cap_mim_m3_1 w=21 l=21
-XRz1 m1 vop vss sky130_fd_pr__res_high_po_1p41 l=28 $ 7 kOhm at tt, at a width that the generator draws; about twice 1/gm2 of the smaller output stage, which damps the idle loop in p1 (settle 61 ns at tt against 65 ns at l=22) and still leaves 52 degrees at full boost in p1
-XRz2 m2 von vss sky130_fd_pr__res_high_po_1p41 l=28
+XRz1 m1 vop vss sky130_fd_pr__res_high_po_1p41 l=24 $ 6 kOhm at tt, at a width that the generator draws; above 1/gm2 at idle for the idle margin at ff_hot (55 degrees), and short enough that the zero does not lift the p1 crossing at full boost (58 degrees at ss_cold against 47 at l=28)
+XRz2 m2 von vss sky130_fd_pr__res_high_po_1p41 l=24
 
 * replica pair
-XMr1 r1 vip rtail vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the main pair's current density, so a 100 mV kick switches it nearly fully
-XMr2 r2 vin rtail vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMrt0 rtail ibias vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 2.5 uA
-XMrtb1 rtail boost vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ about a quarter unit: subtractor loop gain A near 0.5 with the 2x subtractor mirrors
-XMrtb2 rtail x2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMr1 r1 vip rtail vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1.5 times the main pair's current density, so a 100 mV kick switches it nearly fully; 16 um2 for the replica's share of the standing boost
+XMr2 r2 vin rtail vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMrt0 rtail ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 nf=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 5 uA, with no feedback from the rectifiers, so a fully switched replica gives the rectifier 10 uA (9.8 to 10.5 uA over the corners); a replica tail boosted from the rectifiers spread it from 7 to 12.5 uA
 
 * current subtractor
 XPa r1 r1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPb r2 r2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPa1 boost r1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sources 2 I1 into boost; the 2x ratio gives about 5 uA on a full switch without more replica current
+XPa1 boost r1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sources 2 I1 into boost
 XPb1 x2 r2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sources 2 I2 into x2
 XPa2 na r1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPb2 nb r2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -61,7 +59,7 @@ XNb1 boost nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps
 XNa1 x2 na vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sinks 2 I1 from x2, so x2 takes 2 (I2 - I1) when positive
 
 * rectifier diodes
-XDx1 boost boost vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one unit: a few uA of subtractor output drive the 12-unit tail boost
+XDx1 boost boost vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one unit: a few uA of subtractor output drive the 4-unit tail boost and the 12 sink units
 XDx2 x2 x2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * keep-alive and clamp
@@ -76,8 +74,8 @@ XNk1 vdd kg boost vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 
 XNk2 vdd kg x2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * load boost
-XMx1 pbst boost vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 units from each rectifier into pbst
-XMx2 pbst x2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMx1 pbst boost vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one unit from each rectifier into pbst
+XMx2 pbst x2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPbst pbst pbst vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * switched-capacitor cmfb
