@@ -572,3 +572,17 @@ Extracted settling margin
    5.2 ns. Within ``ota1``, ``boost`` and ``x2`` are worth
    1.9 ns, ``a1`` and ``a2`` (with 39.5 fF of Miller capacitor fringe a side)
    2.1 ns and ``vop`` and ``von`` 1.1 ns. This is not mended.
+
+Extracted settling of the redesigned core
+   Drawn to the schematic with four tail boost units a side and no replica
+   tail boost, the extracted core settles ``integ1_step`` in 52.3 ns at tt
+   against 26.6 ns on the schematic (``signoff sim`` with and without
+   ``--schematic``). The extracted step overshoots by about 6 mV 30 to 40 ns
+   after the rising edge of p2 and leaves the 2.5 mV band late, where the
+   schematic overshoots by 1.4 mV. Copies of the tt deck gave 47.3 ns without
+   the extracted capacitors of ``ota1``, 30.5 ns without those of ``sc1`` and
+   32.6 ns without only those of ``sc1`` on ``outp`` and ``outn``. These hold
+   94 fF of Ci plate fringe to each summing node, 43 fF to vss and 24 fF
+   between the outputs. The smaller tail boost lowered the wiring of
+   ``boost`` from 64.9 to 59.7 fF and of ``x2`` from 66.4 to 61.2 fF. The
+   load on the outputs of ``sc1`` is not mended.
