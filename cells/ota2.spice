@@ -1,8 +1,9 @@
 .subckt ota2 vip vin vop von vcm ibias boost cmc p1 p1b p2 p2b vdd vss
 
 * bias
-* every mirror is made of equal fingers whose width sits inside one of the kit's model bins: a 4 um to 8 um
-* ratio moves by 10 % with the narrow-width effect, and fingers on a bin edge can fall into different bins
+* the kit's nfet models change bin with total width and finger count, so a mirror from ibias is
+* made of repeated w=5 nf=4 units, the exact geometry of the reference, and other ratios are set
+* from simulated currents
 XMb0 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 nf=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 5 uA reference, same density as the first amplifier
 
 * input pair
@@ -10,30 +11,37 @@ XM1 a1 vip tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8
 XM2 a2 vin tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * tail
-XMt0 tail ibias vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 10 uA idle
-XMtb1 tail boost vss vss sky130_fd_pr__nfet_01v8 w=18 l=1 nf=24 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ 6x rectifier, 30 uA at full boost
-XMtb2 tail x2 vss vss sky130_fd_pr__nfet_01v8 w=18 l=1 nf=24 ad=5.22 as=5.22 pd=36.58 ps=36.58
+XMt0 tail ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 nf=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one unit, 4.9 uA; 6.4 uA idle with the keep-alive share of the boost mirrors, enough for the idle crossing near 11 MHz
+XMtb1 tail boost vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 5.4x the rectifier; short so that the rectifier node stays small and the boost arrives within a few ns
+XMtb2 tail x2 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * first-stage loads
-XML1 a1 pcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5 uA, same density as the first amplifier
+XML1 a1 pcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2.8 uA, 1:1 with the pcm diode
 XML2 a2 pcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMLB1 a1 pbst vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=1 nf=5 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ 2.5x the boost diode: a little under half the tail boost, so the cmfb only ever adds load current
-XMLB2 a2 pbst vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=1 nf=5 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ keeps the first stage nearly balanced at every boost level
+XMLB1 a1 pbst vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 nf=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 1.3x the pbst diode: about half the tail boost, so the first stage stays nearly balanced while boosted
+XMLB2 a2 pbst vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 nf=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * common-mode control of the loads
-XMcm pcm cmc vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=2 nf=2 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 2.5 uA at the ibias level, half the load current
-XMcmf pcm ibias vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=2 nf=2 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ fixed 2.5 uA
+XMcm pcm cmc vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=2 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ carries the whole load current, 2.8 uA at the ibias level, so the cmc level sits within 5 mV of its refresh level
 XPcm pcm pcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * second stage
-XMo1 vop a1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 20 uA; the load is 0.4 pF, a third of the first integrator's
+XMo1 vop a1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 16.5 uA idle; the load is 0.4 pF, a third of the first integrator's
 XMo2 von a2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMs1 vop ibias vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=16 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 20 uA idle sink
-XMs2 von ibias vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=16 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMsb11 vop boost vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=16 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ sink boost, 4x rectifier
-XMsb12 vop x2 vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=16 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMsb21 von boost vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=16 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMsb22 von x2 vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=16 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMs1a vop ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 nf=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ three units, 15 uA: the least that keeps the idle margin near 70 deg
+XMs1b vop ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 nf=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMs1c vop ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 nf=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMs2a von ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 nf=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMs2b von ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 nf=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMs2c von ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 nf=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* sink boost on both outputs
+* a sink boosted on the falling output only leaves an offset that decays with the rectifier and
+* kept the step 1 mV out for 80 ns, so each output gets both rectifiers
+XMsb11 vop boost vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 4.8x the rectifier, same bin as the tail boost
+XMsb12 vop x2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMsb21 von boost vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMsb22 von x2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * miller compensation
 XCc1 a1 m1 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ 0.5 pF: beta is 0.8 here against 0.5 in the first integrator
@@ -42,32 +50,43 @@ XRz1 m1 vop vss sky130_fd_pr__res_high_po_0p69 l=14 $ 7.3 kOhm at a width the ge
 XRz2 m2 von vss sky130_fd_pr__res_high_po_0p69 l=14
 
 * replica pair
-XMr1 r1 vip rtail vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/8 of the main pair's W/L; four times its area, because at 0.5 um2 the mismatch held the bias partly boosted (release ratio 1.11)
-XMr2 r2 vin rtail vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMrt0 rtail ibias vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=2 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-XMrtb1 rtail boost vss vss sky130_fd_pr__nfet_01v8 w=2.25 l=1 nf=3 ad=0.6525 as=0.6525 pd=5.08 ps=5.08 $ loop gain A = 6/8 = 0.75
-XMrtb2 rtail x2 vss vss sky130_fd_pr__nfet_01v8 w=2.25 l=1 nf=3 ad=0.6525 as=0.6525 pd=5.08 ps=5.08
+XMr1 r1 vip rtail vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA a side in weak inversion, so the summing-node kick switches it fully; 4 um2 for the release ratio under mismatch
+XMr2 r2 vin rtail vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMrt0 rtail ibias vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 4.1 uA: the replica current is what charges the rectifier nodes at the start of a step
+XMrtb1 rtail boost vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ loop gain about 0.3: a fully switched replica gives 5.8 uA at tt, which the full-boost loop bench forces
+XMrtb2 rtail x2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * current subtractor
-XPa r1 r1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPb r2 r2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPa1 boost r1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPb1 x2 r2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPa2 na r1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPb2 nb r2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNa na na vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNb nb nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNb1 boost nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNa1 x2 na vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPa r1 r1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ l=1 for matching at a node capacitance that still lets the boost rise in a few ns
+XPb r2 r2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPa1 boost r1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPb1 x2 r2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPa2 na r1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPb2 nb r2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNa na na vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNb nb nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNb1 boost nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNa1 x2 na vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * rectifier diodes
-XDx1 boost boost vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 nf=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XDx2 x2 x2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 nf=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XDx1 boost boost vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small and short: the node is about 100 fF, so the kick moves it in a few ns
+XDx2 x2 x2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* keep-alive clamp
+* each rectifier node idles at about 0.14 uA, held by a follower from a stack that copies the diode,
+* so the node releases within the hold and the node on the losing side cannot fall to vss
+XPk kg pcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.09 uA into the stack
+XFk kg kg kd vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of the follower
+XDk kd kd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the rectifier diode
+XPl1 lb pcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ limits the follower to about 1.4 uA while its node is held at vss
+XPl2 lx pcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XFb lb kg boost vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XFx lx kg x2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * load boost
-XMx1 pbst boost vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 nf=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMx2 pbst x2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 nf=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XPbst pbst pbst vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1 nf=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMx1 pbst boost vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMx2 pbst x2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPbst pbst pbst vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * switched-capacitor cmfb
 XCa1 cmc vop sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ 50 fF sense
@@ -109,4 +128,8 @@ Cw_cb1t cb1t vss 2f
 Cw_cb1b cb1b vss 2f
 Cw_cb2t cb2t vss 2f
 Cw_cb2b cb2b vss 2f
+Cw_kg kg vss 2f
+Cw_kd kd vss 1f
+Cw_lb lb vss 1f
+Cw_lx lx vss 1f
 .ends ota2
