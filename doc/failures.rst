@@ -380,3 +380,60 @@ Magic's exit status
    Magic in batch mode exits 0 after an error in its script, so ``make
    layout`` would have passed a broken build. The script now catches the
    error, prints it and exits with 1.
+
+Adaptive bias of the second amplifier
+-------------------------------------
+
+Boost arriving after the slew
+   In the second integrator's step network at tt the slew of ``x2`` on a
+   full-scale step was 24.7 V/us with the bias working and 24.7 V/us with
+   ``boost`` and ``x2`` held at their balanced-run levels. The rectifier node
+   carried about 400 fF of mirror gates at L = 1 um and sat in weak inversion,
+   and the 1.25 uA replica took about 20 ns to lift it, after the slew had
+   ended. The boost mirrors are now short (L = 0.5 um) beside a small diode,
+   the replica carries 4.1 uA, and each node idles at a keep-alive current,
+   so the diode current rises within about 5 ns.
+
+Rectifier node pulled to vss on the losing side
+   After a full-scale step the node on the losing side ended the next hold at
+   0.30 of its idle current (``x2`` at 8.8 nA against 29.8 nA, tt). The
+   subtractor's NMOS copy pulls that node to vss while the other side is
+   boosted, and only nanoamperes recharge it. A source follower from a
+   two-device stack that copies the diode now holds each node near its idle
+   level and supplies its 0.14 uA idle current, with a PMOS limit of about
+   1.4 uA for a node held at vss.
+
+Replica current too low for the boost
+   With the replica tail cut to 1.4 uA and 15 uA sinks the slew ratio fell to
+   1.9 at tt. The replica current is what charges the rectifier nodes, so the
+   tail was set back to 4.1 uA and the saving was found in the sinks and the
+   keep-alive current instead.
+
+Settling tail from a one-sided sink boost
+   With ``boost`` driving only the sink of ``von`` and ``x2`` only that of
+   ``vop``, ``integ2_step`` settled in 81.0 ns at tt. The unequal sinks need a
+   differential first-stage output, an input-referred offset that decays with
+   the rectifier, and it kept the error near 1 mV from 60 to 80 ns. Each output
+   now has a sink from both rectifiers, and settle is 49.7 ns at tt.
+
+Mirror ratios from the kit's width bins
+   From the 5 uA reference (w = 5 um, nf = 4, L = 2 um) a device of
+   w = 20 um, nf = 16 carries 30 uA, not 20 uA, and w = 15 um, nf = 12 carries
+   22.6 uA. At L = 0.5 um a w = 6 um, nf = 6 device stops ngspice's parameter
+   check. Mirrors from ``ibias`` are now repeated reference units, and the
+   other ratios are set from simulated currents. The first cut of ``XMcm``
+   (w = 3 um, nf = 2) carried 1 uA too much and put ``cmc`` 26.4 mV from its
+   refresh level at tt (``ota2_ac``). It is now w = 2.2 um with one finger.
+
+Full-boost operating point with a replica loop gain of 0.5
+   A fully switched replica then gave the rectifier 8 uA. Forced into
+   ``boost`` in ``integ2_loop`` this boosted the sinks past what the output
+   PMOS can supply, the cmc search failed at tt and ss_hot, and the
+   common-mode margin at ss_cold in p1 was 44.0 degrees. The replica feedback
+   device is now w = 0.5 um (loop gain about 0.3), which gives 5.8 uA at tt.
+
+Sinks of 10 uA
+   Two reference units a side brought the supply current of the step bench's
+   balanced run to 42 uA at tt, but ``integ2_step`` settled in 73.8 ns and
+   the common-mode margin fell to 46.0 degrees, too little for the slow
+   corners. The sinks are three units (15 uA).
