@@ -20,8 +20,8 @@ Vfbnb fbnb vdd 0
 Rinp vcm inp 500
 Rinn vcm inn 500
 
-* full boost: the rectifier diode forced to the current of a fully switched replica, 5.8 uA at tt
-* (5.5 to 6.3 uA over the corners, from a dc point with the replica pair driven 0.4 V apart)
+* full boost: the rectifier diode forced to the current of a fully switched replica, 4.3 uA at tt
+* (4.24 to 4.30 uA over the corners, from a dc point with the replica pair driven 0.4 V apart)
 Iboost vdd boost {boost_current}
 
 Xota sumn sump ap an vcm ibias boost cmc p1 p1b p2 p2b vdd vss ota2
@@ -65,7 +65,7 @@ foreach phase 2 1
     end
     if $boosted = 1
       set state = boost
-      alterparam boost_current=5.8u
+      alterparam boost_current=4.3u
     else
       set state = idle
       alterparam boost_current=0

@@ -18,8 +18,10 @@ XMtb2 tail x2 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=10 ad=2.9 as=2.9 pd=
 * first-stage loads
 XML1 a1 pcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2.8 uA, 1:1 with the pcm diode
 XML2 a2 pcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMLB1 a1 pbst vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 nf=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 1.3x the pbst diode: about half the tail boost, so the first stage stays nearly balanced while boosted
-XMLB2 a2 pbst vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 nf=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMLB1a a1 pbst vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two copies of the pbst diode a side: 0.87 of half the tail boost, so the cmfb only ever adds load current and the loads cannot latch the outputs
+XMLB1b a1 pbst vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMLB2a a2 pbst vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMLB2b a2 pbst vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * common-mode control of the loads
 XMcm pcm cmc vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=2 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ carries the whole load current, 2.8 uA at the ibias level, so the cmc level sits within 5 mV of its refresh level
@@ -52,9 +54,7 @@ XRz2 m2 von vss sky130_fd_pr__res_high_po_0p69 l=14
 * replica pair
 XMr1 r1 vip rtail vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA a side in weak inversion, so the summing-node kick switches it fully; 4 um2 for the release ratio under mismatch
 XMr2 r2 vin rtail vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMrt0 rtail ibias vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 4.1 uA: the replica current is what charges the rectifier nodes at the start of a step
-XMrtb1 rtail boost vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ loop gain about 0.3: a fully switched replica gives 5.8 uA at tt, which the full-boost loop bench forces
-XMrtb2 rtail x2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMrt0 rtail ibias vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 4.1 uA, the rectifier current of a fully switched replica: it charges the rectifier nodes at the start of a step, and with no feedback into this tail the full-boost point stays inside the output stage's range
 
 * current subtractor
 XPa r1 r1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ l=1 for matching at a node capacitance that still lets the boost rise in a few ns
