@@ -425,12 +425,23 @@ Mirror ratios from the kit's width bins
    (w = 3 um, nf = 2) carried 1 uA too much and put ``cmc`` 26.4 mV from its
    refresh level at tt (``ota2_ac``). It is now w = 2.2 um with one finger.
 
-Full-boost operating point with a replica loop gain of 0.5
-   A fully switched replica then gave the rectifier 8 uA. Forced into
-   ``boost`` in ``integ2_loop`` this boosted the sinks past what the output
-   PMOS can supply, the cmc search failed at tt and ss_hot, and the
-   common-mode margin at ss_cold in p1 was 44.0 degrees. The replica feedback
-   device is now w = 0.5 um (loop gain about 0.3), which gives 5.8 uA at tt.
+Full-boost operating point with replica feedback
+   With the rectifiers fed back into the replica tail at a loop gain of 0.5, a
+   fully switched replica gave the rectifier 8 uA. Forced into ``boost`` in
+   ``integ2_loop`` this boosted the sinks past what the output PMOS can
+   supply, and the cmc search failed at tt and ss_hot. At a loop gain of 0.3
+   (5.8 uA) the search still failed at ff_hot and ff_cold, and the
+   common-mode margin in p1 at full boost was 40.1 degrees at tt. The replica
+   tail now has no feedback, so a fully switched replica gives 4.3 uA. The
+   transient peak of the rectifier current was about 4 uA in every case, so
+   the slew hardly moved.
+
+Load boost at half of what the tail needs
+   The load-boost PMOS were w = 5 um, nf = 5 against a w = 2 um, nf = 2
+   diode, meant as 2.5 times, but they carried 1.28 times its current. At full
+   boost the cmc device then had to supply most of the boosted load current,
+   which put the common-mode loop's crossing near 0.5 MHz with 30.7 degrees at
+   ff_hot. Each load boost is now two copies of the diode's own geometry.
 
 Sinks of 10 uA
    Two reference units a side brought the supply current of the step bench's
