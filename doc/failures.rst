@@ -448,3 +448,24 @@ Sinks of 10 uA
    balanced run to 42 uA at tt, but ``integ2_step`` settled in 73.8 ns and
    the common-mode margin fell to 46.0 degrees, too little for the slow
    corners. The sinks are three units (15 uA).
+
+Release ratio and cmc search under mismatch
+   With eight mismatch samples at tt, ``integ2_step`` gave release ratios of
+   0.993 to 1.163 (sample 6 over the row's 1.1), and ``ota2_ac`` found no
+   centring cmc level in two samples (outputs 741 and 818 mV from vcm). The
+   subtractor's mismatch (PMOS at w = 2 um, l = 1 um and NMOS at
+   w = 1 um, l = 1 um, about 0.3 uA of imbalance) is twice the 0.14 uA
+   keep-alive current, so one rectifier can idle several times higher, and
+   that current is mirrored about 15 times into the tail, loads and sinks.
+   This revision does not mend it. Larger subtractor devices, or a keep-alive
+   current above the imbalance with the mirror ratios cut to match, are the
+   next step.
+
+Boost threshold read on the p2 edge
+   The modulator bench's characterisation of the second integrator stopped
+   with "the supply current stays above half boost to the end of the step".
+   At the lower idle current (51 uA) the ringing at the falling edge of p2
+   reaches 109 uA, more than twice the idle, and the search takes that last
+   sample as the boost peak, with nothing after it. The search skips the
+   ringing after the rising edge only. It is not mended in this revision, so
+   the modulator's rows were not measured by the bench.
