@@ -16,7 +16,7 @@ XMtb1 tail boost vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=10 ad=2.9 as=2.9 
 XMtb2 tail x2 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * first-stage loads
-XML1 a1 pcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2.8 uA, 1:1 with the pcm diode
+XML1 a1 pcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 with the pcm diode
 XML2 a2 pcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMLB1a a1 pbst vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two copies of the pbst diode a side: 0.87 of half the tail boost, so the cmfb only ever adds load current and the loads cannot latch the outputs
 XMLB1b a1 pbst vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -24,7 +24,7 @@ XMLB2a a2 pbst vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=2 ad=0.58 as=0.58 
 XMLB2b a2 pbst vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * common-mode control of the loads
-XMcm pcm cmc vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=2 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ carries the whole load current, 2.8 uA at the ibias level, so the cmc level sits within 5 mV of its refresh level
+XMcm pcm cmc vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=2 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ carries the whole load current at the ibias level, so the cmc level sits within 7 mV of its refresh level at every corner
 XPcm pcm pcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * second stage
