@@ -519,3 +519,41 @@ Boost threshold read on the p2 edge
    sample as the boost peak, with nothing after it. The search skips the
    ringing after the rising edge only. It is not mended in this revision, so
    the modulator's rows were not measured by the bench.
+
+Slew ratio on the slew bench
+   On ``integ2_slew`` the present bias gives 24.82 V/us free and 10.30 V/us
+   with both rectifier nodes held at their idle levels (tt, schematic), a
+   ratio of 2.41 under the row's 2.5, with the tail peaking at 2.67 times its
+   idle. The rectifier node needs about 10 ns to reach its boosted level and
+   the tail peaks 12 ns after the rising edge of p2, when most of the
+   transition is over. It is not mended in this revision.
+
+Dead zone in the subtractor
+   The subtractor devices were enlarged (PMOS w = 3 um, l = 1.5 um, NMOS
+   w = 2 um, l = 2 um) and the NMOS copies made 1.4 times their diodes, so
+   that each rectifier node sits 0.8 uA below balance and only its follower
+   holds it. Over 13 mismatch draws at tt in the open-loop p2 network of
+   ``ota2_ac`` the idle rectifier currents spread from 41 to 234 nA, against
+   13 to 628 nA for the present cell. The larger gates on ``r1`` and ``r2``
+   and the lower idle level of the rectifier nodes slowed the boost, and
+   ``integ2_slew`` fell to 1.86 at tt. The change was not kept.
+
+Subtractor copies at twice the replica
+   With the dead zone above, the PMOS copies into the rectifier nodes were
+   doubled (w = 6 um, nf = 2) and the NMOS copies set to 2.5 times their
+   diodes. With the tail and sink boosts halved ``integ2_slew`` gave 2.21 at
+   tt. With the tail boost back at w = 10 um, nf = 10 and the sink boosts at
+   w = 6 um, nf = 6 it gave 2.59 at tt and 2.56 at ss_hot but 2.11 at
+   ff_hot, and the idle supply of ``integ2_step`` rose from 51.0 to 54.5 uA
+   at tt. ``ota2_ac`` still found no centring level in one of eight
+   mismatch samples at tt. The change was not kept.
+
+Centring search on a latched solution
+   In the failing mismatch samples of ``ota2_ac`` the sweep at the peak swing
+   ends with the outputs at 1.74 and 1.53 V, the differential feedback
+   saturated, the replica fully switched and ``boost`` at 0.73 V (tt, sample
+   3, with the doubled subtractor copies above). The sweep starts 25 mV below
+   the level found for the centred outputs, where the common mode of the
+   swinging outputs is already at the rail, and the fully boosted bias then
+   holds it there. The dead zone alone cut such draws from 7 to 2 of 13 in
+   the open-loop network. It is not mended in this revision.
