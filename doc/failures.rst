@@ -524,7 +524,8 @@ Slew ratio on the slew bench
    On ``integ2_slew`` the present bias gives 24.82 V/us free and 10.30 V/us
    with both rectifier nodes held at their idle levels (tt, schematic), a
    ratio of 2.41 under the row's 2.5, with the tail peaking at 2.67 times its
-   idle. The rectifier node needs about 10 ns to reach its boosted level and
+   idle. The other corners give 2.32 (ss_hot), 2.78 (ss_cold), 2.04 (ff_hot)
+   and 2.42 (ff_cold). The rectifier node needs about 10 ns to reach its boosted level and
    the tail peaks 12 ns after the rising edge of p2, when most of the
    transition is over. It is not mended in this revision.
 
@@ -557,3 +558,11 @@ Centring search on a latched solution
    swinging outputs is already at the rail, and the fully boosted bias then
    holds it there. The dead zone alone cut such draws from 7 to 2 of 13 in
    the open-loop network. It is not mended in this revision.
+
+Release ratio under mismatch, remeasured
+   With the balanced run of ``integ2_step`` taken to the first stretched
+   step, the eight mismatch samples at tt give release ratios of 1.0000 to
+   1.0004 on the present cell, so the spread of 0.993 to 1.163 recorded above
+   came from rectifier nodes still settling in the balanced run. The idle
+   supply still spreads from 48.3 to 59.6 uA over the same samples, and
+   ``ota2_ac`` still finds no centring level in samples 2 and 3.
