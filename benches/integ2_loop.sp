@@ -20,7 +20,7 @@ Vfbnb fbnb vdd 0
 Rinp vcm inp 500
 Rinn vcm inn 500
 
-* full boost: the rectifier diode forced to the current of a fully switched replica, 4.3 uA at tt
+* full boost: the rectifier diode forced to 12.8 uA, above the 9.2 to 10.0 uA that a fully switched replica gives it over the five corners
 * (4.24 to 4.30 uA over the corners, from a dc point with the replica pair driven 0.4 V apart)
 Iboost vdd boost {boost_current}
 
@@ -65,7 +65,7 @@ foreach phase 2 1
     end
     if $boosted = 1
       set state = boost
-      alterparam boost_current=4.3u
+      alterparam boost_current=12.8u
     else
       set state = idle
       alterparam boost_current=0

@@ -12,38 +12,34 @@ XM2 a2 vin tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8
 
 * tail
 XMt0 tail ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 nf=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one unit, 4.9 uA; 6.4 uA idle with the keep-alive share of the boost mirrors, enough for the idle crossing near 11 MHz
-XMtb1 tail boost vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 5.4x the rectifier; short so that the rectifier node stays small and the boost arrives within a few ns
-XMtb2 tail x2 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMtb1 tail boost vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.25 nf=6 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 3x the rectifier; L=0.25 halves the gate load of the rectifier node against L=0.5, so the boost arrives within a few ns, and more units would lift gm1 at full boost
+XMtb2 tail x2 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.25 nf=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * first-stage loads
 XML1 a1 pcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 with the pcm diode
 XML2 a2 pcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMLB1a a1 pbst vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two copies of the pbst diode a side: 0.87 of half the tail boost, so the cmfb only ever adds load current and the loads cannot latch the outputs
-XMLB1b a1 pbst vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMLB1a a1 pbst vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one copy of the pbst diode a side: a third of the tail boost each, so the cmfb only ever adds load current and the loads cannot latch the outputs
 XMLB2a a2 pbst vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMLB2b a2 pbst vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * common-mode control of the loads
 XMcm pcm cmc vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=2 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ carries the whole load current at the ibias level, so the cmc level sits within 7 mV of its refresh level at every corner
 XPcm pcm pcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * second stage
-XMo1 vop a1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 16.5 uA idle; the load is 0.4 pF, a third of the first integrator's
+XMo1 vop a1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ the load is 0.4 pF, a third of the first integrator's
 XMo2 von a2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMs1a vop ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 nf=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ three units, 15 uA: the least that keeps the idle margin near 70 deg
+XMs1a vop ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 nf=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ two units, 10 uA idle: the boosted sinks carry the slew, and 58 degrees idle at ff_hot is left
 XMs1b vop ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 nf=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMs1c vop ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 nf=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMs2a von ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 nf=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMs2b von ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 nf=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMs2c von ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 nf=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * sink boost on both outputs
 * a sink boosted on the falling output only leaves an offset that decays with the rectifier and
 * kept the step 1 mV out for 80 ns, so each output gets both rectifiers
-XMsb11 vop boost vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 4.8x the rectifier, same bin as the tail boost
-XMsb12 vop x2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMsb21 von boost vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMsb22 von x2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMsb11 vop boost vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.25 nf=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 4x the rectifier, same bin as the tail boost; more units slowed the rectifier node more than they added sink current
+XMsb12 vop x2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.25 nf=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMsb21 von boost vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.25 nf=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMsb22 von x2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.25 nf=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * miller compensation
 XCc1 a1 m1 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ 0.5 pF: beta is 0.8 here against 0.5 in the first integrator
@@ -54,43 +50,44 @@ XRz2 m2 von vss sky130_fd_pr__res_high_po_0p69 l=14
 * replica pair
 XMr1 r1 vip rtail vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA a side in weak inversion, so the summing-node kick switches it fully; 4 um2 for the release ratio under mismatch
 XMr2 r2 vin rtail vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMrt0 rtail ibias vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 4.1 uA, the rectifier current of a fully switched replica: it charges the rectifier nodes at the start of a step, and with no feedback into this tail the full-boost point stays inside the output stage's range
+XMrt0 rtail ibias vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 4.1 uA; with no feedback into this tail a fully switched replica gives each rectifier three times it, 9.2 to 10.0 uA over the corners
 
 * current subtractor
 XPa r1 r1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ l=1 for matching at a node capacitance that still lets the boost rise in a few ns
 XPb r2 r2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPa1 boost r1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPb1 x2 r2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPa2 na r1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPa1 boost r1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 nf=3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ sources 3 I1 into boost: the subtractor current charges the rectifier node at the start of a step, and 2x left the slew ratio at 2.45 at ff_hot
+XPb1 x2 r2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 nf=3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XPa2 na r1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:1, and the nmos copy takes the 3x, which saves the subtractor current of the sinking branch
 XPb2 nb r2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNa na na vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNb nb nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNb1 boost nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNa1 x2 na vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNb1 boost nb vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 nf=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ sinks 3 I2 from boost, so boost takes 3 (I1 - I2) when positive
+XNa1 x2 na vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 nf=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ sinks 3 I1 from x2
 
 * rectifier diodes
-XDx1 boost boost vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small and short: the node is about 100 fF, so the kick moves it in a few ns
-XDx2 x2 x2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDx1 boost boost vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.25 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small and short, so the subtractor moves its node within a few ns
+XDx2 x2 x2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.25 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * keep-alive clamp
 * each rectifier node idles at about 0.14 uA, held by a follower from a stack that copies the diode,
 * so the node releases within the hold and the node on the losing side cannot fall to vss
 XPk kg pcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.09 uA into the stack
 XFk kg kg kd vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of the follower
-XDk kd kd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the rectifier diode
+XDk kd kd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.25 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the rectifier diode
 XPl1 lb pcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ limits the follower to about 1.4 uA while its node is held at vss
 XPl2 lx pcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XFb lb kg boost vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XFx lx kg x2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * load boost
-XMx1 pbst boost vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMx2 pbst x2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMx1 pbst boost vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.25 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMx2 pbst x2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.25 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPbst pbst pbst vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * switched-capacitor cmfb
 XCa1 cmc vop sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ 50 fF sense
 XCa2 cmc von sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCcm cmc vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ 50 fF on the control node lowers the common-mode loop crossing, which the whole load current on XMcm raised (pm_cm 44.7 degrees at ff_hot without it)
 XCb1 cb1t cb1b sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3 $ 24 fF refresh
 XCb2 cb2t cb2b sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3
 

@@ -566,3 +566,19 @@ Release ratio under mismatch, remeasured
    came from rectifier nodes still settling in the balanced run. The idle
    supply still spreads from 48.3 to 59.6 uA over the same samples, and
    ``ota2_ac`` still finds no centring level in samples 2 and 3.
+
+Second amplifier's boost arriving late
+   With a 1:1 subtractor the rectifier node of ``ota2`` took about 10 ns to
+   reach its boosted level, and ``integ2_slew`` read 2.04 to 2.42 at four
+   corners. More sink units only added gate load (12 units a rectifier
+   gave 2.34 at ff_hot against 2.45 with 8), and boost mirrors at
+   L = 0.25 um alone gave 2.46. A 3x subtractor charges the node with three
+   times the replica current (9.2 to 10.0 uA at full switch), and at
+   L = 0.25 um it gives 2.95 at ff_hot and 3.35 to 3.67 at the other
+   corners (``signoff sim`` on the schematic). Its nmos copies take the 3x
+   ratio and the sinking branch's pmos stays 1:1, and the idle sinks are
+   two units instead of three, which brings the idle supply of the second
+   integrator to 47.7 to 51.7 uA against 59.7 uA before the redesign at tt.
+   The whole load current on the cmc device raised the common-mode crossing
+   (pm_cm 44.7 degrees at ff_hot), so 50 fF on cmc lowers it again
+   (50.4 degrees).
