@@ -603,3 +603,154 @@ Full-boost margin against the slew ratio
    4 units, l = 24 um gives 58.5 degrees at ss_cold and 55.3 degrees idle at
    ff_hot, and l = 21 um gives 69.3 and 52.6. The amplifier keeps 4 units
    and l = 24 um.
+Adaptive bias of the second amplifier
+-------------------------------------
+
+Boost arriving after the slew
+   In the second integrator's step network at tt the slew of ``x2`` on a
+   full-scale step was 24.7 V/us with the bias working and 24.7 V/us with
+   ``boost`` and ``x2`` held at their balanced-run levels. The rectifier node
+   carried about 400 fF of mirror gates at L = 1 um and sat in weak inversion,
+   and the 1.25 uA replica took about 20 ns to lift it, after the slew had
+   ended. The boost mirrors are now short (L = 0.5 um) beside a small diode,
+   the replica carries 4.1 uA, and each node idles at a keep-alive current,
+   so the diode current rises within about 5 ns.
+
+Rectifier node pulled to vss on the losing side
+   After a full-scale step the node on the losing side ended the next hold at
+   0.30 of its idle current (``x2`` at 8.8 nA against 29.8 nA, tt). The
+   subtractor's NMOS copy pulls that node to vss while the other side is
+   boosted, and only nanoamperes recharge it. A source follower from a
+   two-device stack that copies the diode now holds each node near its idle
+   level and supplies its 0.14 uA idle current, with a PMOS limit of about
+   1.4 uA for a node held at vss.
+
+Replica current too low for the boost
+   With the replica tail cut to 1.4 uA and 15 uA sinks the slew ratio fell to
+   1.9 at tt. The replica current is what charges the rectifier nodes, so the
+   tail was set back to 4.1 uA and the saving was found in the sinks and the
+   keep-alive current instead.
+
+Settling tail from a one-sided sink boost
+   With ``boost`` driving only the sink of ``von`` and ``x2`` only that of
+   ``vop``, ``integ2_step`` settled in 81.0 ns at tt. The unequal sinks need a
+   differential first-stage output, an input-referred offset that decays with
+   the rectifier, and it kept the error near 1 mV from 60 to 80 ns. Each output
+   now has a sink from both rectifiers, and settle is 49.7 ns at tt.
+
+Mirror ratios from the kit's width bins
+   From the 5 uA reference (w = 5 um, nf = 4, L = 2 um) a device of
+   w = 20 um, nf = 16 carries 30 uA, not 20 uA, and w = 15 um, nf = 12 carries
+   22.6 uA. At L = 0.5 um a w = 6 um, nf = 6 device stops ngspice's parameter
+   check. Mirrors from ``ibias`` are now repeated reference units, and the
+   other ratios are set from simulated currents. The first cut of ``XMcm``
+   (w = 3 um, nf = 2) carried 1 uA too much and put ``cmc`` 26.4 mV from its
+   refresh level at tt (``ota2_ac``). It is now w = 2.2 um with one finger.
+
+Full-boost operating point with replica feedback
+   With the rectifiers fed back into the replica tail at a loop gain of 0.5, a
+   fully switched replica gave the rectifier 8 uA. Forced into ``boost`` in
+   ``integ2_loop`` this boosted the sinks past what the output PMOS can
+   supply, and the cmc search failed at tt and ss_hot. At a loop gain of 0.3
+   (5.8 uA) the search still failed at ff_hot and ff_cold, and the
+   common-mode margin in p1 at full boost was 40.1 degrees at tt. The replica
+   tail now has no feedback, so a fully switched replica gives 4.3 uA. The
+   transient peak of the rectifier current was about 4 uA in every case, so
+   the slew hardly moved.
+
+Load boost at half of what the tail needs
+   The load-boost PMOS were w = 5 um, nf = 5 against a w = 2 um, nf = 2
+   diode, meant as 2.5 times, but they carried 1.28 times its current. At full
+   boost the cmc device then had to supply most of the boosted load current,
+   which put the common-mode loop's crossing near 0.5 MHz with 30.7 degrees at
+   ff_hot. Each load boost is now two copies of the diode's own geometry.
+
+Sinks of 10 uA
+   Two reference units a side brought the supply current of the step bench's
+   balanced run to 42 uA at tt, but ``integ2_step`` settled in 73.8 ns and
+   the common-mode margin fell to 46.0 degrees, too little for the slow
+   corners. The sinks are three units (15 uA).
+
+Release ratio and cmc search under mismatch
+   With eight mismatch samples at tt, ``integ2_step`` gave release ratios of
+   0.993 to 1.163 (sample 6 over the row's 1.1), and ``ota2_ac`` found no
+   centring cmc level in two samples (outputs 741 and 818 mV from vcm). The
+   subtractor's mismatch (PMOS at w = 2 um, l = 1 um and NMOS at
+   w = 1 um, l = 1 um, about 0.3 uA of imbalance) is twice the 0.14 uA
+   keep-alive current, so one rectifier can idle several times higher, and
+   that current is mirrored about 15 times into the tail, loads and sinks.
+   This revision does not mend it. Larger subtractor devices, or a keep-alive
+   current above the imbalance with the mirror ratios cut to match, are the
+   next step.
+
+Boost threshold read on the p2 edge
+   The modulator bench's characterisation of the second integrator stopped
+   with "the supply current stays above half boost to the end of the step".
+   At the lower idle current (51 uA) the ringing at the falling edge of p2
+   reaches 109 uA, more than twice the idle, and the search takes that last
+   sample as the boost peak, with nothing after it. The search skips the
+   ringing after the rising edge only. It is not mended in this revision, so
+   the modulator's rows were not measured by the bench.
+
+Slew ratio on the slew bench
+   On ``integ2_slew`` the present bias gives 24.82 V/us free and 10.30 V/us
+   with both rectifier nodes held at their idle levels (tt, schematic), a
+   ratio of 2.41 under the row's 2.5, with the tail peaking at 2.67 times its
+   idle. The other corners give 2.32 (ss_hot), 2.78 (ss_cold), 2.04 (ff_hot)
+   and 2.42 (ff_cold). The rectifier node needs about 10 ns to reach its boosted level and
+   the tail peaks 12 ns after the rising edge of p2, when most of the
+   transition is over. It is not mended in this revision.
+
+Dead zone in the subtractor
+   The subtractor devices were enlarged (PMOS w = 3 um, l = 1.5 um, NMOS
+   w = 2 um, l = 2 um) and the NMOS copies made 1.4 times their diodes, so
+   that each rectifier node sits 0.8 uA below balance and only its follower
+   holds it. Over 13 mismatch draws at tt in the open-loop p2 network of
+   ``ota2_ac`` the idle rectifier currents spread from 41 to 234 nA, against
+   13 to 628 nA for the present cell. The larger gates on ``r1`` and ``r2``
+   and the lower idle level of the rectifier nodes slowed the boost, and
+   ``integ2_slew`` fell to 1.86 at tt. The change was not kept.
+
+Subtractor copies at twice the replica
+   With the dead zone above, the PMOS copies into the rectifier nodes were
+   doubled (w = 6 um, nf = 2) and the NMOS copies set to 2.5 times their
+   diodes. With the tail and sink boosts halved ``integ2_slew`` gave 2.21 at
+   tt. With the tail boost back at w = 10 um, nf = 10 and the sink boosts at
+   w = 6 um, nf = 6 it gave 2.59 at tt and 2.56 at ss_hot but 2.11 at
+   ff_hot, and the idle supply of ``integ2_step`` rose from 51.0 to 54.5 uA
+   at tt. ``ota2_ac`` still found no centring level in one of eight
+   mismatch samples at tt. The change was not kept.
+
+Centring search on a latched solution
+   In the failing mismatch samples of ``ota2_ac`` the sweep at the peak swing
+   ends with the outputs at 1.74 and 1.53 V, the differential feedback
+   saturated, the replica fully switched and ``boost`` at 0.73 V (tt, sample
+   3, with the doubled subtractor copies above). The sweep starts 25 mV below
+   the level found for the centred outputs, where the common mode of the
+   swinging outputs is already at the rail, and the fully boosted bias then
+   holds it there. The dead zone alone cut such draws from 7 to 2 of 13 in
+   the open-loop network. It is not mended in this revision.
+
+Release ratio under mismatch, remeasured
+   With the balanced run of ``integ2_step`` taken to the first stretched
+   step, the eight mismatch samples at tt give release ratios of 1.0000 to
+   1.0004 on the present cell, so the spread of 0.993 to 1.163 recorded above
+   came from rectifier nodes still settling in the balanced run. The idle
+   supply still spreads from 48.3 to 59.6 uA over the same samples, and
+   ``ota2_ac`` still finds no centring level in samples 2 and 3.
+
+Second amplifier's boost arriving late
+   With a 1:1 subtractor the rectifier node of ``ota2`` took about 10 ns to
+   reach its boosted level, and ``integ2_slew`` read 2.04 to 2.42 at four
+   corners. More sink units only added gate load (12 units a rectifier
+   gave 2.34 at ff_hot against 2.45 with 8), and boost mirrors at
+   L = 0.25 um alone gave 2.46. A 3x subtractor charges the node with three
+   times the replica current (9.2 to 10.0 uA at full switch), and at
+   L = 0.25 um it gives 2.95 at ff_hot and 3.35 to 3.67 at the other
+   corners (``signoff sim`` on the schematic). Its nmos copies take the 3x
+   ratio and the sinking branch's pmos stays 1:1, and the idle sinks are
+   two units instead of three, which brings the idle supply of the second
+   integrator to 47.7 to 51.7 uA against 59.7 uA before the redesign at tt.
+   The whole load current on the cmc device raised the common-mode crossing
+   (pm_cm 44.7 degrees at ff_hot), so 50 fF on cmc lowers it again
+   (50.4 degrees).
