@@ -42,8 +42,9 @@ Xtrim tpp tpn trimlo trimhi t0 t1 t2 t3 t4 t5 p1d p1db p2d p2db vdd vss trim
 Lsump vcmi sump 1e9
 Lsumn vcmi sumn 1e9
 
-* dc operating point: differential feedback to the target output (vtarget) and the level on cmc that
-* centres the common mode, both through large inductors that are open at the analysis frequencies
+* dc operating point: differential feedback to the target output (vtarget) and a common-mode
+* loop on cmc (vloop its gain, vcmc its reference), both through large inductors and closed only
+* at dc, so the cmfb's own network is all that cmc sees at the analysis frequencies
 Vtarget target 0 0
 Edm dm target outp outn 1
 Ldm dm dm_dc 1e9
@@ -52,8 +53,11 @@ Einp vip_dc vcmi dm_dc 0 -0.5
 Einn vin_dc vcmi dm_dc 0 0.5
 Vinp vip vip_dc dc 0 ac 0.5
 Vinn vin vin_dc dc 0 ac 0.5 180
-Vcmc cmc_coarse 0 0.72
-Vcmf cmc_dc cmc_coarse 0
+Vcmc cmc_reference 0 0.72
+Vloop loop 0 0
+Bcm cmc_loop cmc_reference v = v(loop)*((v(outp)+v(outn))/2 - v(vcm))
+Lloop cmc_loop cmc_dc 1e9
+Ccm cmc_dc 0 1
 Lcm cmc_dc cmc 1e9
 
 .control
@@ -70,15 +74,18 @@ foreach point 0 1
   end
   alter @vtarget[dc] = -$&output
 
-  * step cmc up to the level that centres the outputs; sweeping only upwards makes
-  * every operating point continue from the one below, because the open-loop common
-  * mode has a second, latched solution above that level
-  alter @vcmf[dc] = 0
+  * bracket the centring level with the loop open
+  alter @vloop[dc] = 0
   dc vcmc $coarse_low $coarse_high 5m
   let centre_error = (v(outp)+v(outn))/2 - v(vcm)
   let level = v(cmc_dc)
+  let last = length(centre_error) - 1
   if centre_error[0] <= 0
     echo "search: the outputs sit below vcm at the start of the cmc sweep, $coarse_low V"
+    quit 1
+  end
+  if centre_error[last] > 0
+    echo "search: the outputs stay above vcm over the cmc sweep, up to $coarse_high V"
     quit 1
   end
   let k = 0
@@ -87,100 +94,33 @@ foreach point 0 1
   end
   let bracket = level[k-1]
   set cmc_low = "$&bracket"
-  let bracket = level[k] - level[k-1] + 0.5m
-  set fine_high = "$&bracket"
-
-  * The rest of the search steps vcmf, in series with vcmc, because a level passed through a
-  * string keeps only six digits, 1 uV at vcmc, which can leave the outputs tens of mV off vcm
-  * at the peak swing. 0.5 mV and then 50 uV steps each run one step past the bracket that the
-  * sweep before found, because its last point may fall just short of the point where the
-  * error changed sign. Halving then brings the bracket under 0.1 uV. Each halving run starts
-  * from the first point of the 50 uV sweep, whose branch is known, and steps once to the middle,
-  * so its width never falls to zero where a level rounds to six digits.
-  alter @vcmc[dc] = $cmc_low
-  dc vcmf 0 $fine_high 0.5m
-  let centre_error = (v(outp)+v(outn))/2 - v(vcm)
-  let level = v(cmc_dc) - v(cmc_coarse)
-  let last = length(centre_error) - 1
-  if centre_error[0] <= 0
-    echo "search: the outputs sit below vcm at the start of the 0.5 mV sweep"
-    quit 1
-  end
-  if centre_error[last] > 0
-    echo "search: the outputs stay above vcm over the 0.5 mV sweep"
-    quit 1
-  end
-  let k = 0
-  while centre_error[k] > 0
-    let k = k + 1
-  end
-  let bracket = level[k-1]
-  set fine_near = "$&bracket"
-  let bracket = level[k] + 50u
-  set fine_top = "$&bracket"
-  dc vcmf $fine_near $fine_top 50u
-  let centre_error = (v(outp)+v(outn))/2 - v(vcm)
-
-  * a sweep that starts on its own operating point can land on the latched solution, with the
-  * outputs already under vcm at its first point; it is then run again from the coarse level,
-  * whose first point the 0.5 mV sweep found above vcm
-  if centre_error[0] <= 0
-    dc vcmf 0 $fine_top 50u
-    let centre_error = (v(outp)+v(outn))/2 - v(vcm)
-    set fine_near = 0
-  end
-  let level = v(cmc_dc) - v(cmc_coarse)
-  let last = length(centre_error) - 1
-  if centre_error[0] <= 0
-    echo "search: the outputs sit below vcm at the start of the 50 uV sweep"
-    quit 1
-  end
-
-  * the 0.5 mV sweep can find its crossing early where a coarse step jumps branches, so a
-  * 50 uV sweep that stays above vcm is extended upwards, again from the coarse level
-  foreach extension 1 2 3 4
-    if centre_error[last] > 0
-      let bracket = $fine_top + 1m
-      set fine_top = "$&bracket"
-      dc vcmf 0 $fine_top 50u
-      let centre_error = (v(outp)+v(outn))/2 - v(vcm)
-      let level = v(cmc_dc) - v(cmc_coarse)
-      let last = length(centre_error) - 1
-      set fine_near = 0
-    end
-  end
-  if centre_error[last] > 0
-    echo "search: the outputs stay above vcm over the 50 uV sweep"
-    quit 1
-  end
-  let k = 0
-  while centre_error[k] > 0
-    let k = k + 1
-  end
-  let bracket = level[k-1]
-  set fine_low = "$&bracket"
   let bracket = level[k]
-  set fine_high = "$&bracket"
-  foreach halving 1 2 3 4 5 6 7 8 9 10
-    let middle = ($fine_low + $fine_high)/2
-    set fine_middle = "$&middle"
-    let width = $fine_middle - $fine_near
-    dc vcmf $fine_near $fine_middle $&width
-    let last = length(v(outp)) - 1
-    let centre_error = (v(outp)[last]+v(outn)[last])/2 - v(vcm)[last]
-    if centre_error > 0
-      set fine_low = "$fine_middle"
-    else
-      set fine_high = "$fine_middle"
-    end
+  set cmc_high = "$&bracket"
+
+  * An open-loop operating point is not used: at the peak swing 1 uV of cmc moves the output
+  * common mode by tens of mV, and a fresh operating point can land on a second, latched
+  * solution. The loop is closed at unit gain instead, and its reference is moved to the level
+  * of the first pass, which leaves the outputs a few uV from vcm.
+  set cmc_reference = "$cmc_low"
+  alter @vloop[dc] = 1
+  foreach pass 1 2
+    alter @vcmc[dc] = $cmc_reference
+    op
+    let found = v(cmc)
+    set cmc_reference = "$&found"
   end
-  dc vcmf $fine_near $fine_low 50u
-  alter @vcmf[dc] = $fine_low
-  op
   let out_cm = 1000*((v(outp)+v(outn))/2 - v(vcm))
   echo "out_cm_{$name}_mv = $&out_cm"
   if abs(out_cm) > 5
     echo "search: the outputs sit $&out_cm mV from vcm at the level found"
+    quit 1
+  end
+  if v(cmc) < $cmc_low
+    echo "search: the level found, $cmc_reference V, is below the bracket of the cmc sweep"
+    quit 1
+  end
+  if v(cmc) > $cmc_high
+    echo "search: the level found, $cmc_reference V, is above the bracket of the cmc sweep"
     quit 1
   end
   let out_diff = v(outp) - v(outn)
@@ -206,9 +146,9 @@ foreach point 0 1
 
     * the swing moves the centring level by far less than 25 mV, and a coarse sweep from far
     * below it converges slowly with the outputs at the rails
-    let bound = $cmc_low + $fine_low - 25m
+    let bound = $cmc_reference - 25m
     set coarse_low = "$&bound"
-    let bound = $cmc_low + $fine_low + 25m
+    let bound = $cmc_reference + 25m
     set coarse_high = "$&bound"
   end
 end
