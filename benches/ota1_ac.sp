@@ -84,13 +84,13 @@ foreach point 0 1
     echo "search: the outputs sit below vcm at the start of the cmc sweep, $coarse_low V"
     quit 1
   end
-  if centre_error[last] > 0
+  let k = 0
+  while centre_error[k] > 0 and k < last
+    let k = k + 1
+  end
+  if centre_error[k] > 0
     echo "search: the outputs stay above vcm over the cmc sweep, up to $coarse_high V"
     quit 1
-  end
-  let k = 0
-  while centre_error[k] > 0
-    let k = k + 1
   end
   let bracket = level[k-1]
   set cmc_low = "$&bracket"
@@ -108,6 +108,10 @@ foreach point 0 1
     op
     let found = v(cmc)
     set cmc_reference = "$&found"
+  end
+  if abs(v(cmc) - v(cmc_loop)) > 1u
+    echo "search: the operating point with the loop closed did not converge"
+    quit 1
   end
   let out_cm = 1000*((v(outp)+v(outn))/2 - v(vcm))
   echo "out_cm_{$name}_mv = $&out_cm"

@@ -30,8 +30,9 @@ Xq outp outn p1 q qb vdd vss quantizer
 Lsump vcmi sump 1e9
 Lsumn vcmi sumn 1e9
 
-* dc operating point: differential feedback to the target output (vtarget) and the level on cmc that
-* centres the common mode, both through large inductors that are open at the analysis frequencies
+* dc operating point: differential feedback to the target output (vtarget) and a common-mode
+* loop on cmc (vloop its gain, vcmc its reference), both through large inductors and closed only
+* at dc, so the cmfb's own network is all that cmc sees at the analysis frequencies
 Vtarget target 0 0
 Edm dm target outp outn 1
 Ldm dm dm_dc 1e9
@@ -40,8 +41,11 @@ Einp vip_dc vcmi dm_dc 0 -0.5
 Einn vin_dc vcmi dm_dc 0 0.5
 Vinp vip vip_dc dc 0 ac 0.5
 Vinn vin vin_dc dc 0 ac 0.5 180
-Vcmc cmc_coarse 0 0.72
-Vcmf cmc_dc cmc_coarse 0
+Vcmc cmc_reference 0 0.72
+Vloop loop 0 0
+Bcm cmc_loop cmc_reference v = v(loop)*((v(outp)+v(outn))/2 - v(vcm))
+Lloop cmc_loop cmc_dc 1e9
+Ccm cmc_dc 0 1
 Lcm cmc_dc cmc 1e9
 
 .control
@@ -58,73 +62,57 @@ foreach point 0 1
   end
   alter @vtarget[dc] = -$&output
 
-  * step cmc up to the level that centres the outputs; sweeping only upwards makes
-  * every operating point continue from the one below, because the open-loop common
-  * mode has a second, latched solution above that level
-  alter @vcmf[dc] = 0
+  * bracket the centring level with the loop open
+  alter @vloop[dc] = 0
   dc vcmc $coarse_low $coarse_high 5m
   let centre_error = (v(outp)+v(outn))/2 - v(vcm)
   let level = v(cmc_dc)
+  let last = length(centre_error) - 1
   if centre_error[0] <= 0
     echo "search: the outputs sit below vcm at the start of the cmc sweep, $coarse_low V"
     quit 1
   end
   let k = 0
-  while centre_error[k] > 0
+  while centre_error[k] > 0 and k < last
     let k = k + 1
+  end
+  if centre_error[k] > 0
+    echo "search: the outputs stay above vcm over the cmc sweep, up to $coarse_high V"
+    quit 1
   end
   let bracket = level[k-1]
   set cmc_low = "$&bracket"
-  let bracket = level[k] - level[k-1] + 0.5m
-  set fine_high = "$&bracket"
-
-  * The rest of the search steps vcmf, in series with vcmc, because a level passed through a
-  * string keeps only six digits, 1 uV at vcmc, which can leave the outputs tens of mV off vcm
-  * at the peak swing. 0.5 mV and then 50 uV steps each run one step past the bracket that the
-  * sweep before found, because its last point may fall just short of the point where the
-  * error changed sign. Halving then brings the bracket under 0.1 uV.
-  alter @vcmc[dc] = $cmc_low
-  dc vcmf 0 $fine_high 0.5m
-  let centre_error = (v(outp)+v(outn))/2 - v(vcm)
-  let level = v(cmc_dc) - v(cmc_coarse)
-  let k = 0
-  while centre_error[k] > 0
-    let k = k + 1
-  end
-  let bracket = level[k-1]
-  set fine_near = "$&bracket"
-  let bracket = level[k] + 50u
-  dc vcmf $fine_near $&bracket 50u
-  let centre_error = (v(outp)+v(outn))/2 - v(vcm)
-  let level = v(cmc_dc) - v(cmc_coarse)
-  let k = 0
-  while centre_error[k] > 0
-    let k = k + 1
-  end
-  let bracket = level[k-1]
-  set fine_low = "$&bracket"
   let bracket = level[k]
-  set fine_high = "$&bracket"
-  foreach halving 1 2 3 4 5 6 7 8 9 10
-    let middle = ($fine_low + $fine_high)/2
-    set fine_middle = "$&middle"
-    let width = $fine_middle - $fine_low
-    dc vcmf $fine_low $fine_middle $&width
-    let last = length(v(outp)) - 1
-    let centre_error = (v(outp)[last]+v(outn)[last])/2 - v(vcm)[last]
-    if centre_error > 0
-      set fine_low = "$fine_middle"
-    else
-      set fine_high = "$fine_middle"
-    end
+  set cmc_high = "$&bracket"
+
+  * An open-loop operating point is not used: at the peak swing 1 uV of cmc moves the output
+  * common mode by tens of mV, and a fresh operating point can land on a second, latched
+  * solution. The loop is closed at unit gain instead, and its reference is moved to the level
+  * of the first pass, which leaves the outputs a few uV from vcm.
+  set cmc_reference = "$cmc_low"
+  alter @vloop[dc] = 1
+  foreach pass 1 2
+    alter @vcmc[dc] = $cmc_reference
+    op
+    let found = v(cmc)
+    set cmc_reference = "$&found"
   end
-  dc vcmf $fine_near $fine_low 50u
-  alter @vcmf[dc] = $fine_low
-  op
+  if abs(v(cmc) - v(cmc_loop)) > 1u
+    echo "search: the operating point with the loop closed did not converge"
+    quit 1
+  end
   let out_cm = 1000*((v(outp)+v(outn))/2 - v(vcm))
   echo "out_cm_{$name}_mv = $&out_cm"
   if abs(out_cm) > 5
     echo "search: the outputs sit $&out_cm mV from vcm at the level found"
+    quit 1
+  end
+  if v(cmc) < $cmc_low
+    echo "search: the level found, $cmc_reference V, is below the bracket of the cmc sweep"
+    quit 1
+  end
+  if v(cmc) > $cmc_high
+    echo "search: the level found, $cmc_reference V, is above the bracket of the cmc sweep"
     quit 1
   end
   let out_diff = v(outp) - v(outn)
@@ -150,9 +138,9 @@ foreach point 0 1
 
     * the swing moves the centring level by far less than 25 mV, and a coarse sweep from far
     * below it converges slowly with the outputs at the rails
-    let bound = $cmc_low + $fine_low - 25m
+    let bound = $cmc_reference - 25m
     set coarse_low = "$&bound"
-    let bound = $cmc_low + $fine_low + 25m
+    let bound = $cmc_reference + 25m
     set coarse_high = "$&bound"
   end
 end
