@@ -74,27 +74,40 @@ foreach point 0 1
   end
   alter @vtarget[dc] = -$&output
 
-  * bracket the centring level with the loop open
+  * Bracket the centring level with the loop open. A sweep point whose operating point failed
+  * falls back to a transient one, in which the inductors still hold a voltage, so such points
+  * are skipped.
   alter @vloop[dc] = 0
   dc vcmc $coarse_low $coarse_high 5m
   let centre_error = (v(outp)+v(outn))/2 - v(vcm)
-  let level = v(cmc_dc)
+  let settled = abs(v(cmc) - v(cmc_reference)) + abs(v(dm) - v(dm_dc)) lt 1u
+  let level = v(cmc_reference)
   let last = length(centre_error) - 1
-  if centre_error[0] <= 0
+  let above = -1
+  let below = -1
+  let k = 0
+  while k <= last
+    if settled[k]
+      if centre_error[k] > 0
+        let above = k
+      else
+        let below = k
+        break
+      end
+    end
+    let k = k + 1
+  end
+  if above < 0
     echo "search: the outputs sit below vcm at the start of the cmc sweep, $coarse_low V"
     quit 1
   end
-  let k = 0
-  while centre_error[k] > 0 and k < last
-    let k = k + 1
-  end
-  if centre_error[k] > 0
+  if below < 0
     echo "search: the outputs stay above vcm over the cmc sweep, up to $coarse_high V"
     quit 1
   end
-  let bracket = level[k-1]
+  let bracket = level[above]
   set cmc_low = "$&bracket"
-  let bracket = level[k]
+  let bracket = level[below]
   set cmc_high = "$&bracket"
 
   * An open-loop operating point is not used: at the peak swing 1 uV of cmc moves the output
@@ -109,7 +122,7 @@ foreach point 0 1
     let found = v(cmc)
     set cmc_reference = "$&found"
   end
-  if abs(v(cmc) - v(cmc_loop)) > 1u
+  if abs(v(cmc) - v(cmc_loop)) + abs(v(dm) - v(dm_dc)) > 1u
     echo "search: the operating point with the loop closed did not converge"
     quit 1
   end
