@@ -98,10 +98,10 @@ foreach point 0 1
   let bracket = level[below]
   set cmc_high = "$&bracket"
 
-  * An open-loop operating point is not used: at the peak swing 1 uV of cmc moves the output
-  * common mode by tens of mV, and a fresh operating point can land on a second, latched
-  * solution. The loop is closed at unit gain instead, and its reference is moved to the level
-  * of the first pass, which leaves the outputs a few uV from vcm.
+  * The operating point is taken with the loop closed at unit gain, because at the peak swing
+  * 1 uV of cmc moves the open-loop output common mode by tens of mV and a fresh open-loop
+  * operating point can land on a second, latched solution. The second pass moves the reference
+  * to the level of the first, which leaves the outputs a few uV from vcm.
   set cmc_reference = "$cmc_low"
   alter @vloop[dc] = 1
   foreach pass 1 2

@@ -515,6 +515,27 @@ Common-mode search at the peak swing at ss_cold
    500 mV from vcm, so the bench stops with that message. tt and ff_hot give
    the same figures as before.
 
+Common-mode search under mismatch
+   With the redesigned amplifiers, ``ota1_ac`` stopped in two or three of its
+   eight mismatch samples at tt and ``ota2_ac`` in two. At the peak swing
+   1 uV of cmc moves the open-loop output common mode by tens of mV. A sweep
+   point whose iteration fails restarts from a fresh operating point, which
+   can land on the latched solution or fall back to a transient one in which
+   the large inductors still hold a voltage. The final operating point sat
+   50 mV under vcm or 738 to 818 mV above it, or the 0.5 mV sweep stayed
+   above vcm. Both benches now close a unit-gain loop on cmc at dc only,
+   through an inductor into a 1 F capacitor, so cmc sees only the cmfb's own
+   network at the analysis frequencies. Its reference comes from the 5 mV
+   open-loop sweep, which skips the points whose inductors hold a voltage,
+   and a second pass moves it to the level of the first. The bench stops
+   when the closed-loop point has not converged or lies outside the sweep's
+   bracket, and the 5 mV check on the outputs is kept. ``signoff sim`` at tt
+   with 8 samples measured every sample of both benches, with the same
+   figures in two runs (``cmc_offset_mv`` 1.33 to 12.40 for ``ota1_ac`` and
+   0.94 to 5.43 for ``ota2_ac``). At the five corners without mismatch the
+   figures agree with those of the earlier search within 0.002 dB and
+   0.1 uV.
+
 Full-boost margin against the slew ratio
    With the replica's own tail boost, the full-switch current followed the
    loop gain of the subtractor and spread from 7 to 12.5 uA, and the 24
