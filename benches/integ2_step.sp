@@ -66,10 +66,10 @@ Rcal vss cal 1k
 * rectifier sense: one diode finger held at each rectifier node's voltage carries that diode's current per finger
 Erboost rboost 0 boost2 0 1
 Vrboost rboost rboost_d 0
-Xrboost rboost_d rboost vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one finger of the boost diode
+Xrboost rboost_d rboost vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one finger of the boost diode
 Erx2 rx2 0 xinteg2.xota.x2 0 1
 Vrx2 rx2 rx2_d 0
-Xrx2 rx2_d rx2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one finger of the x2 diode
+Xrx2 rx2_d rx2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one finger of the x2 diode
 
 Xphases clk v vb cal p1 p1b p1d p1db p2 p2b p2d p2db s1 s1b z1 z1b fbp fbpb fbn fbnb vdd vss phases
 Xinteg2 inp inn refp refn vcm vcmi x2p x2n ibias2 boost2 cmc2

@@ -625,23 +625,7 @@ Extracted settling of the redesigned core
    between the outputs. The smaller tail boost lowered the wiring of
    ``boost`` from 64.9 to 59.7 fF and of ``x2`` from 66.4 to 61.2 fF. The
    load on the outputs of ``sc1`` is not mended.
-Full-boost margin against the slew ratio
-   With the replica's own tail boost, the full-switch current followed the
-   loop gain of the subtractor and spread from 7 to 12.5 uA, and the 24
-   tail units took gm1 at full boost to a p1 crossing of 243 MHz. The
-   replica tail boost is removed, so a fully switched replica gives each
-   rectifier twice its tail current, 9.8 to 10.5 uA over the corners from
-   an operating point with 0.3 V across the replica's gates, and
-   ``integ1_loop`` forces 11 uA. The tail, not the sinks, then sets the
-   margin. ``signoff sim`` of ``integ1_slew`` and ``integ1_loop`` at ss_cold
-   on the schematic gave, with a 5 uA replica tail and Rz at l = 28 um:
-   6 tail units a side, slew ratio 3.64 and 40.8 degrees at full boost; 4
-   units, 3.16 and 47.0 degrees; 3 units, 2.71 and 52.5 degrees. With 2.5 uA
-   in the replica and 6 units the ratio was 2.22 at 59.5 degrees. The
-   nulling resistor then moves the full-boost margin without the slew: with
-   4 units, l = 24 um gives 58.5 degrees at ss_cold and 55.3 degrees idle at
-   ff_hot, and l = 21 um gives 69.3 and 52.6. The amplifier keeps 4 units
-   and l = 24 um.
+
 Adaptive bias of the second amplifier
 -------------------------------------
 
