@@ -36,15 +36,28 @@ two's-complement code (t5 is the sign), and a positive code raises the offset.
 
 | Cell | Contents |
 |---|---|
-| ota1 | NMOS pair (64 um2 a side), lvt PMOS loads, PMOS second stage with 1.16 pF Miller Cc and nulling resistor, current-subtractor adaptive bias into tail, loads and second-stage sinks, switched-capacitor CMFB; 10 uA bias |
+| ota1 | NMOS pair (64 um2 a side), lvt PMOS loads, PMOS second stage with 0.89 pF Miller Cc and nulling resistor, current-subtractor adaptive bias into the tail, the loads and both second-stage sinks, follower keep-alive on the rectifier nodes, switched-capacitor CMFB; 10 uA bias |
 | sc1 | Cs and Ci as 250 fF MiM units, lvt transmission gates, DAC, calibration short, top-plate switches |
 | trim | 8 fF unit array behind the top-plate switches of sc1; each bit's units are split between both top plates and driven in opposite senses |
-| ota2, sc2 | the same topologies at half the currents, Cs2 = 0.25 pF and Ci2 = 1 pF |
+| ota2, sc2 | the same topologies at about half the currents, Cs2 = 0.25 pF and Ci2 = 1 pF; ota2 has a 3x subtractor and shorter boost mirrors, because its rectifier nodes must move faster for its smaller load |
 | quantizer | StrongARM latch, isolation inverters and NAND SR latch, evaluating in p1 |
 | phases | non-overlapping clocks, delayed bottom-plate phases, gated DAC and calibration controls |
 
-The cells are hand-written SPICE subcircuits in `cells/`, on the PDK's
-devices, with the reasons for their sizes beside the devices. `levels/` holds
+The adaptive bias idles at the fixed tail current and boosts only on the
+imbalance of a replica of the input pair. The replica's output currents are
+subtracted, rectified into two diodes (boost and x2), and mirrored into the
+tail, into each first-stage load at a third to three eighths of the tail
+boost, and into both second-stage sinks, so both outputs slew on boosted
+current. The replica's tail carries no boost, so full boost is a fixed
+multiple of the replica current at every corner (about 10 uA in each
+rectifier of either amplifier), and the loop benches force that current for
+the full-boost margins. A follower on each rectifier node feeds it a
+keep-alive current at idle and clamps the node that is switched off, so
+neither node keeps a memory of the last step.
+
+The cells are SPICE subcircuits in `cells/`, on the PDK's devices, with the
+reasons for their sizes beside the devices. Every cell is hand-written except
+`trim`, which `cells/trim.py` types out from its table of bit slices. `levels/` holds
 the netlists above them (integ1, integ2 and dsmon), which the benches include.
 `benches/` holds the ngspice testbenches, and `measure/` the Python that reduces
 their waveforms (sinc2 average, start-up count, supply power, settling,
