@@ -63,6 +63,8 @@ XNa na na vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.5
 XNb nb nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNb1 boost nb vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 nf=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ sinks 3 I2 from boost, so boost takes 3 (I1 - I2) when positive
 XNa1 x2 na vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 nf=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ sinks 3 I1 from x2
+XNb1d boost nb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ a quarter more sink than source at balance: the follower supplies the difference, so the mismatch of the subtractor no longer sets the standing boost (cmc offset 2.1 to 8.1 mV over 8 samples against 17 mV and two samples that did not centre)
+XNa1d x2 na vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * rectifier diodes
 XDx1 boost boost vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.25 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small and short, so the subtractor moves its node within a few ns

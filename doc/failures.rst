@@ -777,3 +777,17 @@ Second amplifier's boost arriving late
    The whole load current on the cmc device raised the common-mode crossing
    (pm_cm 44.7 degrees at ff_hot), so 50 fF on cmc lowers it again
    (50.4 degrees).
+
+Common-mode offset of the second amplifier under mismatch
+   With the 3x subtractor, ``ota2_ac`` over 8 samples at tt gave a cmc offset
+   of up to 17.0 mV, and two samples did not centre (the level found lay
+   below the coarse sweep's bracket). The subtractor's mismatch sets a
+   standing current in both rectifiers, and the tail takes three units of it
+   where the loads take two, so the cmfb makes up the rest. Load boost
+   mirrors at the full half of the tail boost made it worse (five samples did
+   not centre), and subtractor pmos of twice the area left 16.2 mV and one
+   sample that did not centre. A small extra nmos copy (w = 0.5 um,
+   l = 2 um) on each rectifier node sinks about a quarter unit more than the
+   pmos sources at balance, so the keep-alive follower, not the subtractor,
+   sets the idle rectifier current. The 8 samples then give 2.1 to 8.1 mV,
+   and ``integ2_slew`` 3.39 to 3.84 over the corners.
