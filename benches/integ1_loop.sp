@@ -33,7 +33,7 @@ Rt5 vss t5 1k
 Rinp vcm inp 500
 Rinn vcm inn 500
 
-* full boost: the rectifier diode forced to 11 uA, above the 9.8 to 10.5 uA that a fully switched replica gives it over the five corners (ff_hot the largest)
+* full boost: the rectifier diode forced to 11 uA, above the 9.9 to 10.8 uA that a fully switched replica gives it over the five corners (ff_hot the largest)
 Iboost vdd boost {boost_current}
 
 

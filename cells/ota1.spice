@@ -42,21 +42,23 @@ XRz1 m1 vop vss sky130_fd_pr__res_high_po_1p41 l=24 $ 6 kOhm at tt, at a width t
 XRz2 m2 von vss sky130_fd_pr__res_high_po_1p41 l=24
 
 * replica pair
-XMr1 r1 vip rtail vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1.5 times the main pair's current density, so a 100 mV kick switches it nearly fully; 16 um2 for the replica's share of the standing boost
-XMr2 r2 vin rtail vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMrt0 rtail ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 nf=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 5 uA, with no feedback from the rectifiers, so a fully switched replica gives the rectifier 10 uA (9.8 to 10.5 uA over the corners); a replica tail boosted from the rectifiers spread it from 7 to 12.5 uA
+XMr1 r1 vip rtail vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1.5 times the main pair's current density, so a 100 mV kick switches it nearly fully
+XMr2 r2 vin rtail vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMrt0 rtail ibias vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 2.5 uA, with no feedback from the rectifiers, so a fully switched replica gives each rectifier four times it (9.9 to 10.8 uA over the corners); a replica tail boosted from the rectifiers spread it from 7 to 12.5 uA
 
 * current subtractor
 XPa r1 r1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPb r2 r2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPa1 boost r1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sources 2 I1 into boost
-XPb1 x2 r2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sources 2 I2 into x2
-XPa2 na r1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPb2 nb r2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPa1 boost r1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sources 4 I1 into boost: the subtractor current charges the rectifier node at the start of a step
+XPb1 x2 r2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sources 4 I2 into x2
+XPa2 na r1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:1, and the nmos copy takes the 4x, which saves 5 uA of idle current against a 2x pair of pmos copies
+XPb2 nb r2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNa na na vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNb nb nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNb1 boost nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sinks 2 I2 from boost, so boost takes 2 (I1 - I2) when positive
-XNa1 x2 na vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sinks 2 I1 from x2, so x2 takes 2 (I2 - I1) when positive
+XNb1 boost nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sinks 4 I2 from boost, so boost takes 4 (I1 - I2) when positive
+XNa1 x2 na vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sinks 4 I1 from x2
+XNb1d boost nb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ a quarter unit more sink than source at balance: the follower supplies the difference, so the subtractor's mismatch does not set the standing boost
+XNa1d x2 na vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * rectifier diodes
 XDx1 boost boost vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one unit: a few uA of subtractor output drive the 4-unit tail boost and the 12 sink units

@@ -791,3 +791,17 @@ Common-mode offset of the second amplifier under mismatch
    pmos sources at balance, so the keep-alive follower, not the subtractor,
    sets the idle rectifier current. The 8 samples then give 2.1 to 8.1 mV,
    and ``integ2_slew`` 3.39 to 3.84 over the corners.
+
+Idle current of the first amplifier's subtractor
+   With a 5 uA replica tail and pmos copies at twice the diodes, the
+   subtractor of ``ota1`` drew 25 uA at idle, and ``integ1_step`` printed
+   92 uA of idle supply at tt. A 2.5 uA replica tail with the source copies
+   at four times and the sinking copies at one, and the 4x ratio in the nmos
+   copies, gives the rectifier the same 9.9 to 10.8 uA at full switch for
+   15 uA. A quarter unit more sink than source at balance lets the keep-alive
+   follower set the idle rectifier current. On the schematic ``integ1_step``
+   then prints 75.1 uA at tt (settle 44.7 ns, 51.9 ns at ff_hot),
+   ``integ1_slew`` 3.02 at ff_hot, ``integ1_loop`` 60.9 degrees at full
+   boost at ss_cold, and ``ota1_ac`` over 8 samples a cmc offset of 0.7 to
+   10.5 mV. Without the dead zone the idle supply was 80.6 uA and the cmc
+   offset reached 13.3 mV.
