@@ -289,6 +289,101 @@ Gain at the peak swing read with the outputs off vcm
    under 0.12 mV at tt and ss_hot) and stop when it exceeds 5 mV. ``ota1_ac``
    at ss_hot then reads 67.18 dB.
 
+Characterisation outputs shared between benches
+   The modulator, sndr and characterisation benches kept each deck's outputs
+   under build/decks, keyed by a hash of the deck and its included files, and
+   copied them from one another and from earlier runs, so one bench's figures
+   could come from another's simulation. The store is removed and every bench
+   simulates its own decks in its own run folder. CI time is found instead by
+   running each bench's decks side by side (``DSMON_JOBS``, 3 unless set)
+   and the modulator's transistor run beside its characterisation.
+
+Main job on a fresh clone
+   ``make`` on a fresh clone stopped after 0.7 s, because the modulator bench
+   reads build/layout/ota1.gds, which only ``make layout`` writes. The main
+   job now draws the layout first.
+
+Tail peak read at the phase edges
+   The first reduction of the slew benches took the tail current's peak over
+   the whole p2 and gave 2.16 in ``integ2_slew`` at tt, with the bias free and
+   held alike. The summing nodes jump at both p2 edges and charge the tail
+   node through the pair for about 3 ns. The peak is now read from 5 ns after
+   the rising edge to 5 ns before the falling one (1.04).
+
+Balanced run before the rectifiers had settled
+   The balanced run of the step benches ended 14 cycles after the supply ramp,
+   where the idle rectifier currents of ``ota2`` were still rising by 10 %
+   over four cycles (5.16 to 5.78 nA, tt). It now runs to the first stretched
+   step and records its last five cycles, where they agree within 0.2 %.
+
+Release ratio against a shorted boost port
+   The balanced run of ``integ1_step`` holds ``boost`` at vss through 1 Ohm.
+   The keep-alive follower then drives its source into that short, so the
+   idle current of the balanced run is inflated and ``release_ratio`` reads
+   0.35 at tt and 0.5 at ss_hot, a figure that cannot fail. The ratio read
+   against a balanced run with ``boost`` free is 0.997 to 0.999 at every
+   corner. The row needs the balanced run with ``boost`` free.
+
+Common-mode search at the peak swing at ss_cold
+   ``ota1_ac`` at ss_cold stopped on a zero-width sweep. The 50 uV sweep
+   starts from its own operating point, lands on the latched solution with the
+   outputs already under vcm, and the bracket it returns has no width. Each
+   sweep now checks that it starts above vcm and ends below it, runs again
+   from the coarse level when it starts below, and each halving run starts
+   from the 50 uV sweep's first point. At ss_cold the peak-swing point still
+   does not measure: the final operating point at the level found sits
+   500 mV from vcm, so the bench stops with that message. tt and ff_hot give
+   the same figures as before.
+
+Common-mode search under mismatch
+   With the redesigned amplifiers, ``ota1_ac`` stopped in two or three of its
+   eight mismatch samples at tt and ``ota2_ac`` in two. At the peak swing
+   1 uV of cmc moves the open-loop output common mode by tens of mV. A sweep
+   point whose iteration fails restarts from a fresh operating point, which
+   can land on the latched solution or fall back to a transient one in which
+   the large inductors still hold a voltage. The final operating point sat
+   50 mV under vcm or 738 to 818 mV above it, or the 0.5 mV sweep stayed
+   above vcm. Both benches now close a unit-gain loop on cmc at dc only,
+   through an inductor into a 1 F capacitor, so cmc sees only the cmfb's own
+   network at the analysis frequencies. Its reference comes from the 5 mV
+   open-loop sweep, which skips the points whose inductors hold a voltage,
+   and a second pass moves it to the level of the first. The bench stops
+   when the closed-loop point has not converged or lies outside the sweep's
+   bracket, and the 5 mV check on the outputs is kept. ``signoff sim`` at tt
+   with 8 samples measured every sample of both benches, with the same
+   figures in two runs (``cmc_offset_mv`` 1.33 to 12.40 for ``ota1_ac`` and
+   0.94 to 5.43 for ``ota2_ac``). At the five corners without mismatch the
+   figures agree with those of the earlier search within 0.002 dB and
+   0.1 uV.
+
+Boost threshold read on the p2 edge
+   The modulator bench's characterisation of the second integrator stopped
+   with "the supply current stays above half boost to the end of the step".
+   At the lower idle current (51 uA) the ringing at the falling edge of p2
+   reaches 109 uA, more than twice the idle, and the search takes that last
+   sample as the boost peak, with nothing after it. The search skips the
+   ringing after the rising edge only. It is not mended in this revision, so
+   the modulator's rows were not measured by the bench.
+
+Slew ratio on the slew bench
+   On ``integ2_slew`` the present bias gives 24.82 V/us free and 10.30 V/us
+   with both rectifier nodes held at their idle levels (tt, schematic), a
+   ratio of 2.41 under the row's 2.5, with the tail peaking at 2.67 times its
+   idle. The other corners give 2.32 (ss_hot), 2.78 (ss_cold), 2.04 (ff_hot)
+   and 2.42 (ff_cold). The rectifier node needs about 10 ns to reach its boosted level and
+   the tail peaks 12 ns after the rising edge of p2, when most of the
+   transition is over. It is not mended in this revision.
+
+Centring search on a latched solution
+   In the failing mismatch samples of ``ota2_ac`` the sweep at the peak swing
+   ends with the outputs at 1.74 and 1.53 V, the differential feedback
+   saturated, the replica fully switched and ``boost`` at 0.73 V (tt, sample
+   3, with the doubled subtractor copies above). The sweep starts 25 mV below
+   the level found for the centred outputs, where the common mode of the
+   swinging outputs is already at the rail, and the fully boosted bias then
+   holds it there. The dead zone alone cut such draws from 7 to 2 of 13 in
+   the open-loop network. It is not mended in this revision.
+
 Model and logic
 ---------------
 
@@ -381,19 +476,8 @@ Magic's exit status
    layout`` would have passed a broken build. The script now catches the
    error, prints it and exits with 1.
 
-Characterisation outputs shared between benches
-   The modulator, sndr and characterisation benches kept each deck's outputs
-   under build/decks, keyed by a hash of the deck and its included files, and
-   copied them from one another and from earlier runs, so one bench's figures
-   could come from another's simulation. The store is removed and every bench
-   simulates its own decks in its own run folder. CI time is found instead by
-   running each bench's decks side by side (``DSMON_JOBS``, 3 unless set)
-   and the modulator's transistor run beside its characterisation.
-
-Main job on a fresh clone
-   ``make`` on a fresh clone stopped after 0.7 s, because the modulator bench
-   reads build/layout/ota1.gds, which only ``make layout`` writes. The main
-   job now draws the layout first.
+Adaptive bias of the first amplifier
+------------------------------------
 
 Adaptive bias that does not boost
    With the bias free and with both rectifier nodes held at their idle levels,
@@ -417,22 +501,6 @@ Rectifier nodes that remember the last step
    one (tt, schematic), and in 69.1 ns against 61.4 ns at ss_hot (65.5 and
    60.3 ns on the extracted core). The rows ``rectifier_release_ota1`` and
    ``rectifier_release_ota2`` hold each diode within 0.9 to 1.1 of idle.
-
-Tail peak read at the phase edges
-   The first reduction of the slew benches took the tail current's peak over
-   the whole p2 and gave 2.16 in ``integ2_slew`` at tt, with the bias free and
-   held alike. The summing nodes jump at both p2 edges and charge the tail
-   node through the pair for about 3 ns. The peak is now read from 5 ns after
-   the rising edge to 5 ns before the falling one (1.04).
-
-Balanced run before the rectifiers had settled
-   The balanced run of the step benches ended 14 cycles after the supply ramp,
-   where the idle rectifier currents of ``ota2`` were still rising by 10 %
-   over four cycles (5.16 to 5.78 nA, tt). It now runs to the first stretched
-   step and records its last five cycles, where they agree within 0.2 %.
-
-Adaptive bias
--------------
 
 Boost arriving after the step
    The first ``ota1`` raised its slew by only 1.12 times at tt. This was
@@ -467,14 +535,6 @@ Nulling resistor against settling and the boosted margin
    l = 28 um (61 ns, 63.6 and 52.1 degrees at tt). At ss_cold the full-boost
    margin in p1 is 47.1 degrees (crossing at 153 MHz), which is not mended.
 
-Release ratio against a shorted boost port
-   The balanced run of ``integ1_step`` holds ``boost`` at vss through 1 Ohm.
-   The keep-alive follower then drives its source into that short, so the
-   idle current of the balanced run is inflated and ``release_ratio`` reads
-   0.35 at tt and 0.5 at ss_hot, a figure that cannot fail. The ratio read
-   against a balanced run with ``boost`` free is 0.997 to 0.999 at every
-   corner. The row needs the balanced run with ``boost`` free.
-
 Full-boost margin read at half the rectifier current
    ``integ1_loop`` forced 6 uA into the ``boost`` diode for its full-boost
    runs. In an operating point of the amplifier alone with the replica pair
@@ -504,38 +564,6 @@ Replica boost mirrors, Miller capacitor and nulling resistor against the slew
    and 43.0 degrees). More sink units lower 1/gm2 at boost and pull the
    crossing up (10 units a side: 34.1 degrees at ss_cold).
 
-Common-mode search at the peak swing at ss_cold
-   ``ota1_ac`` at ss_cold stopped on a zero-width sweep. The 50 uV sweep
-   starts from its own operating point, lands on the latched solution with the
-   outputs already under vcm, and the bracket it returns has no width. Each
-   sweep now checks that it starts above vcm and ends below it, runs again
-   from the coarse level when it starts below, and each halving run starts
-   from the 50 uV sweep's first point. At ss_cold the peak-swing point still
-   does not measure: the final operating point at the level found sits
-   500 mV from vcm, so the bench stops with that message. tt and ff_hot give
-   the same figures as before.
-
-Common-mode search under mismatch
-   With the redesigned amplifiers, ``ota1_ac`` stopped in two or three of its
-   eight mismatch samples at tt and ``ota2_ac`` in two. At the peak swing
-   1 uV of cmc moves the open-loop output common mode by tens of mV. A sweep
-   point whose iteration fails restarts from a fresh operating point, which
-   can land on the latched solution or fall back to a transient one in which
-   the large inductors still hold a voltage. The final operating point sat
-   50 mV under vcm or 738 to 818 mV above it, or the 0.5 mV sweep stayed
-   above vcm. Both benches now close a unit-gain loop on cmc at dc only,
-   through an inductor into a 1 F capacitor, so cmc sees only the cmfb's own
-   network at the analysis frequencies. Its reference comes from the 5 mV
-   open-loop sweep, which skips the points whose inductors hold a voltage,
-   and a second pass moves it to the level of the first. The bench stops
-   when the closed-loop point has not converged or lies outside the sweep's
-   bracket, and the 5 mV check on the outputs is kept. ``signoff sim`` at tt
-   with 8 samples measured every sample of both benches, with the same
-   figures in two runs (``cmc_offset_mv`` 1.33 to 12.40 for ``ota1_ac`` and
-   0.94 to 5.43 for ``ota2_ac``). At the five corners without mismatch the
-   figures agree with those of the earlier search within 0.002 dB and
-   0.1 uV.
-
 Full-boost margin against the slew ratio
    With the replica's own tail boost, the full-switch current followed the
    loop gain of the subtractor and spread from 7 to 12.5 uA, and the 24
@@ -553,6 +581,20 @@ Full-boost margin against the slew ratio
    4 units, l = 24 um gives 58.5 degrees at ss_cold and 55.3 degrees idle at
    ff_hot, and l = 21 um gives 69.3 and 52.6. The amplifier keeps 4 units
    and l = 24 um.
+
+Idle current of the first amplifier's subtractor
+   With a 5 uA replica tail and pmos copies at twice the diodes, the
+   subtractor of ``ota1`` drew 25 uA at idle, and ``integ1_step`` printed
+   92 uA of idle supply at tt. A 2.5 uA replica tail with the source copies
+   at four times and the sinking copies at one, and the 4x ratio in the nmos
+   copies, gives the rectifier the same 9.9 to 10.8 uA at full switch for
+   15 uA. A quarter unit more sink than source at balance lets the keep-alive
+   follower set the idle rectifier current. On the schematic ``integ1_step``
+   then prints 75.1 uA at tt (settle 44.7 ns, 51.9 ns at ff_hot),
+   ``integ1_slew`` 3.02 at ff_hot, ``integ1_loop`` 60.9 degrees at full
+   boost at ss_cold, and ``ota1_ac`` over 8 samples a cmc offset of 0.7 to
+   10.5 mV. Without the dead zone the idle supply was 80.6 uA and the cmc
+   offset reached 13.3 mV.
 
 Drawn core
 ----------
@@ -706,24 +748,6 @@ Release ratio and cmc search under mismatch
    current above the imbalance with the mirror ratios cut to match, are the
    next step.
 
-Boost threshold read on the p2 edge
-   The modulator bench's characterisation of the second integrator stopped
-   with "the supply current stays above half boost to the end of the step".
-   At the lower idle current (51 uA) the ringing at the falling edge of p2
-   reaches 109 uA, more than twice the idle, and the search takes that last
-   sample as the boost peak, with nothing after it. The search skips the
-   ringing after the rising edge only. It is not mended in this revision, so
-   the modulator's rows were not measured by the bench.
-
-Slew ratio on the slew bench
-   On ``integ2_slew`` the present bias gives 24.82 V/us free and 10.30 V/us
-   with both rectifier nodes held at their idle levels (tt, schematic), a
-   ratio of 2.41 under the row's 2.5, with the tail peaking at 2.67 times its
-   idle. The other corners give 2.32 (ss_hot), 2.78 (ss_cold), 2.04 (ff_hot)
-   and 2.42 (ff_cold). The rectifier node needs about 10 ns to reach its boosted level and
-   the tail peaks 12 ns after the rising edge of p2, when most of the
-   transition is over. It is not mended in this revision.
-
 Dead zone in the subtractor
    The subtractor devices were enlarged (PMOS w = 3 um, l = 1.5 um, NMOS
    w = 2 um, l = 2 um) and the NMOS copies made 1.4 times their diodes, so
@@ -743,16 +767,6 @@ Subtractor copies at twice the replica
    ff_hot, and the idle supply of ``integ2_step`` rose from 51.0 to 54.5 uA
    at tt. ``ota2_ac`` still found no centring level in one of eight
    mismatch samples at tt. The change was not kept.
-
-Centring search on a latched solution
-   In the failing mismatch samples of ``ota2_ac`` the sweep at the peak swing
-   ends with the outputs at 1.74 and 1.53 V, the differential feedback
-   saturated, the replica fully switched and ``boost`` at 0.73 V (tt, sample
-   3, with the doubled subtractor copies above). The sweep starts 25 mV below
-   the level found for the centred outputs, where the common mode of the
-   swinging outputs is already at the rail, and the fully boosted bias then
-   holds it there. The dead zone alone cut such draws from 7 to 2 of 13 in
-   the open-loop network. It is not mended in this revision.
 
 Release ratio under mismatch, remeasured
    With the balanced run of ``integ2_step`` taken to the first stretched
@@ -791,17 +805,3 @@ Common-mode offset of the second amplifier under mismatch
    pmos sources at balance, so the keep-alive follower, not the subtractor,
    sets the idle rectifier current. The 8 samples then give 2.1 to 8.1 mV,
    and ``integ2_slew`` 3.39 to 3.84 over the corners.
-
-Idle current of the first amplifier's subtractor
-   With a 5 uA replica tail and pmos copies at twice the diodes, the
-   subtractor of ``ota1`` drew 25 uA at idle, and ``integ1_step`` printed
-   92 uA of idle supply at tt. A 2.5 uA replica tail with the source copies
-   at four times and the sinking copies at one, and the 4x ratio in the nmos
-   copies, gives the rectifier the same 9.9 to 10.8 uA at full switch for
-   15 uA. A quarter unit more sink than source at balance lets the keep-alive
-   follower set the idle rectifier current. On the schematic ``integ1_step``
-   then prints 75.1 uA at tt (settle 44.7 ns, 51.9 ns at ff_hot),
-   ``integ1_slew`` 3.02 at ff_hot, ``integ1_loop`` 60.9 degrees at full
-   boost at ss_cold, and ``ota1_ac`` over 8 samples a cmc offset of 0.7 to
-   10.5 mV. Without the dead zone the idle supply was 80.6 uA and the cmc
-   offset reached 13.3 mV.
