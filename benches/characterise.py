@@ -40,17 +40,7 @@ wrdata range.dat drive out_diff in_diff
 """
 
 
-class Corner:
-    def __init__(self):
-        try:
-            self.header = os.environ["SIGNOFF_HEADER"]
-            self.netlist = os.environ["SIGNOFF_NETLIST"]
-            self.folder = Path(os.environ["SIGNOFF_DIR"])
-            self.vdd = float(os.environ["SIGNOFF_VDD"])
-            self.temp = float(os.environ["SIGNOFF_TEMP"])
-        except KeyError as missing:
-            raise deck.DeckError(f"environment variable {missing} is not set") from None
-
+class Corner(deck.Corner):
     def run(self, name, text):
         folder = self.folder / name
         return folder, deck.run(folder, "run.sp", deck.compose(text, self.header, self.netlist), ROOT)

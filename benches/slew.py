@@ -24,17 +24,6 @@ EDGE = 5e-9
 WORKERS = int(os.environ.get("DSMON_JOBS", "3"))
 
 
-class Corner:
-    def __init__(self):
-        try:
-            self.header = os.environ["SIGNOFF_HEADER"]
-            self.netlist = os.environ["SIGNOFF_NETLIST"]
-            self.folder = Path(os.environ["SIGNOFF_DIR"])
-            self.vdd = float(os.environ["SIGNOFF_VDD"])
-        except KeyError as missing:
-            raise deck.DeckError(f"environment variable {missing} is not set") from None
-
-
 def step_deck(stage):
     """The step bench's deck with its included bench body written out."""
     name = "integ1_step.sp" if stage == 1 else "integ2_step.sp"
@@ -124,7 +113,7 @@ def main(argv=None):
     parser.add_argument("--stage", type=int, choices=(1, 2), required=True)
     args = parser.parse_args(argv)
     try:
-        corner = Corner()
+        corner = deck.Corner()
         runs = simulate(corner, args.stage)
         free, held = slew_rate(runs["free"]), slew_rate(runs["held"])
         waves = runs["free"]["waves"]

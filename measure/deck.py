@@ -1,5 +1,6 @@
 """Runs the project's decks with edited lines, through the corner's header and netlist."""
 import math
+import os
 import re
 import subprocess
 from pathlib import Path
@@ -10,6 +11,20 @@ SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset numdg
 
 class DeckError(RuntimeError):
     pass
+
+
+class Corner:
+    """The corner that signoff runs a command bench at, from its environment."""
+
+    def __init__(self):
+        try:
+            self.header = os.environ["SIGNOFF_HEADER"]
+            self.netlist = os.environ["SIGNOFF_NETLIST"]
+            self.folder = Path(os.environ["SIGNOFF_DIR"])
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.temp = float(os.environ["SIGNOFF_TEMP"])
+        except KeyError as missing:
+            raise DeckError(f"environment variable {missing} is not set") from None
 
 
 def edit(text, old, new, count=1):
