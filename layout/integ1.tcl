@@ -336,10 +336,10 @@ proc draw_ota1 {} {
     set lb1 {XMLB1 pl 2 1 1 vdd a1 pbst}
     set lb2 {XMLB2 pl 2 1 1 vdd a2 pbst}
     set rows [list \
-        n [list {XMr1 n 4 2 2 rtail r1 vip} $dn {XM1 n 8 2 2 tail a1 vip} {XM2 n 8 2 2 tail a2 vin} \
-               {XM2 n 8 2 2 tail a2 vin} {XM1 n 8 2 2 tail a1 vip} $dn {XMr2 n 4 2 2 rtail r2 vin}] \
+        n [list {XMr1 n 4 2 1 rtail r1 vip} $dn {XM1 n 8 2 2 tail a1 vip} {XM2 n 8 2 2 tail a2 vin} \
+               {XM2 n 8 2 2 tail a2 vin} {XM1 n 8 2 2 tail a1 vip} $dn {XMr2 n 4 2 1 rtail r2 vin}] \
         n {{XMtb1 n 2 0.5 2 vss tail boost} {XMtb2 n 2 0.5 2 vss tail x2} {XMrt0 n 2.5 2 1 vss rtail ibias}
-           {XMt0 n 2.5 2 4 vss tail ibias} {XMrt0 n 2.5 2 1 vss rtail ibias}
+           {XMt0 n 2.5 2 4 vss tail ibias} {XDt n 2.5 2 1 vss vss vss}
            {XMtb2 n 2 0.5 2 vss tail x2} {XMtb1 n 2 0.5 2 vss tail boost}} \
         n {{XMs1 n 2.5 2 7 vss vop ibias} {XMsb11 n 2 0.5 6 vss vop boost} {XMsb12 n 2 0.5 6 vss vop x2}
            {XMb0 n 2.5 2 4 vss ibias ibias} {XMsb21 n 2 0.5 6 vss von boost} {XMsb22 n 2 0.5 6 vss von x2}
@@ -347,15 +347,15 @@ proc draw_ota1 {} {
         n {{XMcm n 2.5 2 1 vss pcm cmc} {XS2n nl 0.5 0.15 1 cmc cb1b p2} {XS6n nl 0.5 0.15 1 ibias cb1b p1}
            {XS1n nl 0.5 0.15 1 vop cb1t p2} {XS5n nl 0.5 0.15 1 vcm cb1t p1} {XDx1 n 2 0.5 1 vss boost boost}
            {XMx1 n 2 0.5 1 vss pbst boost} {XNk1 n 2 0.5 1 boost vdd kg} {XNa n 1 1 1 vss na na}
-           {XNa1 n 1 1 1 vss x2 na} {XNc1 n 2 0.5 1 vss nk nk} {XNk0 n 1 8 1 vss pk ibias}
-           {XNc2 n 2 0.5 1 nk kg kg} {XNb1 n 1 1 1 vss boost nb} {XNb n 1 1 1 vss nb nb}
+           {XNa1 n 1 1 4 vss x2 na} {XNa1d n 0.5 2 1 vss x2 na} {XNc1 n 2 0.5 1 vss nk nk} {XNk0 n 1 8 1 vss pk ibias}
+           {XNc2 n 2 0.5 1 nk kg kg} {XNb1d n 0.5 2 1 vss boost nb} {XNb1 n 1 1 4 vss boost nb} {XNb n 1 1 1 vss nb nb}
            {XNk2 n 2 0.5 1 x2 vdd kg} {XMx2 n 2 0.5 1 vss pbst x2} {XDx2 n 2 0.5 1 vss x2 x2}
            {XS7n nl 0.5 0.15 1 vcm cb2t p1} {XS3n nl 0.5 0.15 1 von cb2t p2} {XS8n nl 0.5 0.15 1 ibias cb2b p1}
            {XS4n nl 0.5 0.15 1 cmc cb2b p2} {XMcmf n 2.5 2 1 vss pcm ibias}} \
         p [list {XS1p pl 0.5 0.35 1 vop cb1t p2b} {XS5p pl 0.5 0.35 1 vcm cb1t p1b} {XPa pl 2 1 1 vdd r1 r1} \
-               {XPa1 pl 2 1 2 vdd boost r1} {XPa2 pl 2 1 2 vdd na r1} $dl $lb1 $lb2 $lb1 \
+               {XPa1 pl 2 1 4 vdd boost r1} {XPa2 pl 2 1 1 vdd na r1} $dl $lb1 $lb2 $lb1 \
                {XPk pl 2 1 1 vdd pk pk} {XPbst pl 2 1 2 vdd pbst pbst} {XPk1 pl 2 1 1 vdd kg pk} \
-               $lb2 $lb1 $lb2 $dl {XPb2 pl 2 1 2 vdd nb r2} {XPb1 pl 2 1 2 vdd x2 r2} \
+               $lb2 $lb1 $lb2 $dl {XPb2 pl 2 1 1 vdd nb r2} {XPb1 pl 2 1 4 vdd x2 r2} \
                {XPb pl 2 1 1 vdd r2 r2} {XS7p pl 0.5 0.35 1 vcm cb2t p1b} {XS3p pl 0.5 0.35 1 von cb2t p2b}] \
         p [list {XMo1 pl 6 1 5 vdd vop a1} $dp {XML1 pl 8 2 2 vdd a1 pcm} {XPcm pl 8 2 2 vdd pcm pcm} \
                {XML2 pl 8 2 2 vdd a2 pcm} $dp {XMo2 pl 6 1 5 vdd von a2}]]
