@@ -118,14 +118,14 @@ wiring between cells.
 
 | Cell | Size | Area |
 |---|---|---|
-| ota1 | 122.6 um x 129.6 um | 15,900 um2 |
+| ota1 | 124.3 um x 129.6 um | 16,118 um2 |
 | sc1 | 140.8 um x 150.9 um | 21,241 um2 |
 
 In `ota1` the input pair is drawn ABBA from two-finger pieces with a dummy at
 each end, and the replica pair sits beside it. Above the pair come the tail
-mirrors with the replica's tail in two halves beside the fixed tail, the
-second-stage sinks with their boost units, the rectifiers, subtractor,
-keep-alive and CMFB switches, and then the PMOS rows of the subtractor and
+mirrors with the replica's tail on one side of the fixed tail and a dummy on
+the other, the second-stage sinks with their boost units, the rectifiers,
+subtractor, keep-alive and CMFB switches, and then the PMOS rows of the subtractor and
 boost loads and of the first-stage loads and output devices, so that the rows
 that `boost` and `x2` reach lie together.
 The first-stage loads and the CMFB diode sit side by side between dummies, the
@@ -134,9 +134,10 @@ mirror images. Each row has its own substrate or well tap ring. The clock
 tracks run at the top of their channels between two supply tracks, and the
 clock spines sit on the right, while `cmc`, which only the CMFB capacitors
 hold, has its spine on the left behind a vdd spine. The capacitors and
-nulling resistors above the rows span 94 um against 80 um for the widest
-device row (the rectifier and CMFB switch row), so they set the width of the
-cell.
+nulling resistors above the rows span 94 um. The rectifier and CMFB switch
+row, which holds the four-finger subtractor sinks and the quarter-unit sinks
+beside them, is 93 um of devices inside a 95 um tap ring, so it sets the width
+of the cell.
 
 The summing nodes `vip` and `vin` have no spines. They take the top tracks of
 the pair's channel, each between two vss tracks, rise from their gates on
@@ -165,16 +166,19 @@ and `summing_coupling_sc1` hold the first under 0.5 fF.
 | sc1 | 0.45 fF (sumn to p2b, the gate of its own top-plate switch) | 2.36 fF (sump to tpp) |
 
 The Miller capacitors (21 um square) extract with 39.5 fF of fringe a side.
-On the extracted core `integ1_step` settles in 52.3 ns at tt against 26.6 ns
-on the schematic, and `integ1_slew` gives a slew ratio of 3.00 against 3.02 at
-tt and 2.85 against 2.96 at ff_hot, its lowest corner. Most of the settling
-difference comes from the extracted capacitance on the output nets of `sc1`
-(Design failures, Drawn core). The areas come from
+The wiring of `boost` and `x2` extracts at 63.7 and 65.4 fF, most of it to
+vss. On the extracted core `integ1_step` settles in 57.5 ns at tt and 59.4 ns
+at ff_hot against 44.7 and 51.9 ns on the schematic, and `integ1_slew` gives
+a slew ratio of 2.89 at ff_hot against 3.02 (schematic figures from Design
+failures, Idle current of the first amplifier's subtractor). Most of the settling difference
+comes from the extracted capacitance on the output nets of `sc1` (Design
+failures, Drawn core). The areas come from
 `signoff run signoff/integ1.toml --only drc,lvs`, the couplings from
-`signoff sim signoff/dsmon.toml couplings` and the fringe from
-`signoff extract signoff/integ1.toml ota1`, all on the drawn core as
-committed, and the step and slew figures from `signoff sim` of each bench at
-its corner, with `--schematic` for the schematic figures. `make layout-png`
+`signoff sim signoff/dsmon.toml couplings`, and the fringe and the wiring of
+the rectifier nodes from `signoff extract signoff/integ1.toml ota1`, all on
+the drawn core as committed. The extracted step and slew figures come from
+`signoff sim signoff/integ1.toml integ1_step` and
+`signoff sim signoff/dsmon.toml integ1_slew --samples 0` at each corner named. `make layout-png`
 draws the views below with KLayout.
 
 ![ota1](doc/ota1_layout.png) ![sc1](doc/sc1_layout.png)
