@@ -805,3 +805,18 @@ Idle current of the first amplifier's subtractor
    boost at ss_cold, and ``ota1_ac`` over 8 samples a cmc offset of 0.7 to
    10.5 mV. Without the dead zone the idle supply was 80.6 uA and the cmc
    offset reached 13.3 mV.
+
+Drawn core with the 4x subtractor
+---------------------------------
+
+Extracted settling with the 4x subtractor
+   Drawn to the schematic with the 2.5 uA replica, the 4x subtractor copies
+   and the quarter-unit sinks, the extracted core settles ``integ1_step`` in
+   57.5 ns at tt and 59.4 ns at ff_hot against 44.7 and 51.9 ns on the
+   schematic, and ``integ1_slew`` gives 2.89 at ff_hot against 3.02. The
+   four-finger copies and the two added sinks widen the rectifier row to
+   93 um and raise the wiring of ``boost`` from 59.7 to 63.7 fF and of
+   ``x2`` from 61.2 to 65.4 fF. Copies of the extracted tt deck gave 53.5 ns
+   without the extracted capacitors of ``ota1`` and 40.2 ns without those of
+   ``sc1``, so the load on the outputs of ``sc1`` still sets most of the
+   difference. This is not mended.
