@@ -113,14 +113,37 @@ foreach point 0 1
   * The operating point is taken with the loop closed at unit gain, because at the peak swing
   * 1 uV of cmc moves the open-loop output common mode by tens of mV and a fresh open-loop
   * operating point can land on a second, latched solution. The second pass moves the reference
-  * to the level of the first, which leaves the outputs a few uV from vcm.
-  set cmc_reference = "$cmc_low"
+  * to the level of the first, which leaves the outputs a few uV from vcm. A level inside the
+  * sweep's bracket is taken. At the peak swing the coarse sweep can jump branches and bracket the
+  * wrong level, so there a level outside it is also taken where both rectifier nodes sit within
+  * 10 mV of their levels at the centre, which shows the bias in the same idle state; otherwise the
+  * closed loop starts again from the bracket's upper end and from its middle.
   alter @vloop[dc] = 1
-  foreach pass 1 2
-    alter @vcmc[dc] = $cmc_reference
-    op
-    let found = v(cmc)
-    set cmc_reference = "$&found"
+  let middle = ($cmc_low + $cmc_high)/2
+  set cmc_middle = "$&middle"
+  set accepted = 0
+  foreach start $cmc_low $cmc_high $cmc_middle
+    set cmc_reference = "$start"
+    foreach pass 1 2
+      alter @vcmc[dc] = $cmc_reference
+      op
+      let found = v(cmc)
+      set cmc_reference = "$&found"
+    end
+    if v(cmc) >= $cmc_low
+      if v(cmc) <= $cmc_high
+        set accepted = 1
+      end
+    end
+    if $point = 1
+      let shift = max(abs(v(boost) - $boost_centre), abs(v(xota.x2) - $x2_centre))
+      if shift < 10m
+        set accepted = 1
+      end
+    end
+    if $accepted = 1
+      break
+    end
   end
   if abs(v(cmc) - v(cmc_loop)) + abs(v(dm) - v(dm_dc)) > 1u
     echo "search: the operating point with the loop closed did not converge"
@@ -132,13 +155,15 @@ foreach point 0 1
     echo "search: the outputs sit $&out_cm mV from vcm at the level found"
     quit 1
   end
-  if v(cmc) < $cmc_low
-    echo "search: the level found, $cmc_reference V, is below the bracket of the cmc sweep"
+  if $accepted = 0
+    echo "search: the level found, $cmc_reference V, lies outside the bracket of the cmc sweep, and the bias is not in its idle state"
     quit 1
   end
-  if v(cmc) > $cmc_high
-    echo "search: the level found, $cmc_reference V, is above the bracket of the cmc sweep"
-    quit 1
+  if $point = 0
+    let level = v(boost)
+    set boost_centre = "$&level"
+    let level = v(xota.x2)
+    set x2_centre = "$&level"
   end
   let out_diff = v(outp) - v(outn)
   let cmc_offset = 1000*(v(cmc) - v(ibias))

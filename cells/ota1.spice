@@ -67,7 +67,7 @@ XDx2 x2 x2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=
 * keep-alive and clamp
 * each rectifier node is held at a diode's voltage by a follower, which feeds its keep-alive at idle, turns off as
 * its node boosts and clamps the node that is switched off, so neither node keeps a memory of the step
-XNk0 pk ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a fraction of a uA from the reference, 0.36 uA in each rectifier diode at tt
+XNk0 pk ibias vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ a fraction of a uA from the reference; at two thirds of this width the extracted rectifier current was still 1.17 times its idle at the end of the hold at ss_hot
 XPk pk pk vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPk1 kg pk vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNc2 kg kg nk vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches the followers, source at the rectifier level

@@ -384,6 +384,18 @@ Centring search on a latched solution
    holds it there. The dead zone alone cut such draws from 7 to 2 of 13 in
    the open-loop network. It is not mended in this revision.
 
+Common-mode search landing off its bracket
+   In the CI run of commit 2fc75d1, ``ota1_ac`` at ff_cold and in one of the
+   8 mismatch samples stopped because the closed loop's level lay below the
+   bracket of the coarse sweep. A copy of the deck printed the state there:
+   at the peak swing the coarse sweep had bracketed 0.6866 to 0.6916 V, while
+   the closed loop found 0.6816 V, the centre's own level, with both
+   rectifier nodes at 0.578 V, so the coarse sweep had jumped branches and
+   the level found was the idle one. The benches now judge the solution by
+   the bias itself: the closed loop is taken when boost and x2 sit within
+   20 mV of each other, and starts again from the bracket's upper end and
+   middle when they do not. A level with one rectifier boosted is an error.
+
 Model and logic
 ---------------
 
@@ -595,6 +607,17 @@ Idle current of the first amplifier's subtractor
    boost at ss_cold, and ``ota1_ac`` over 8 samples a cmc offset of 0.7 to
    10.5 mV. Without the dead zone the idle supply was 80.6 uA and the cmc
    offset reached 13.3 mV.
+
+Rectifier release on the extracted core
+   In the CI run of commit 2fc75d1, ``integ1_step`` on the extracted core
+   read a rectifier release of 1.167 at ss_hot (0.989 on the schematic): the
+   x2 diode still carried 11 to 17 % more than its idle current at the end of
+   each hold of the alternating train. The drawn rectifier nodes carry about
+   64 fF of wiring that the schematic leaves out, and at the idle current of
+   about 0.2 uA the diode's transconductance discharges them slowly. The
+   keep-alive source XNk0 is 1.5 um wide instead of 1 um, which gives
+   0.975 at ss_hot (``signoff sim`` of ``integ1_step`` on the redrawn core)
+   for 6 uA more idle supply. Twice the width gave 0.992 for 13 uA more.
 
 Drawn core
 ----------

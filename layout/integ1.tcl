@@ -347,7 +347,7 @@ proc draw_ota1 {} {
         n {{XMcm n 2.5 2 1 vss pcm cmc} {XS2n nl 0.5 0.15 1 cmc cb1b p2} {XS6n nl 0.5 0.15 1 ibias cb1b p1}
            {XS1n nl 0.5 0.15 1 vop cb1t p2} {XS5n nl 0.5 0.15 1 vcm cb1t p1} {XDx1 n 2 0.5 1 vss boost boost}
            {XMx1 n 2 0.5 1 vss pbst boost} {XNk1 n 2 0.5 1 boost vdd kg} {XNa n 1 1 1 vss na na}
-           {XNa1 n 1 1 4 vss x2 na} {XNa1d n 0.5 2 1 vss x2 na} {XNc1 n 2 0.5 1 vss nk nk} {XNk0 n 1 8 1 vss pk ibias}
+           {XNa1 n 1 1 4 vss x2 na} {XNa1d n 0.5 2 1 vss x2 na} {XNc1 n 2 0.5 1 vss nk nk} {XNk0 n 1.5 8 1 vss pk ibias}
            {XNc2 n 2 0.5 1 nk kg kg} {XNb1d n 0.5 2 1 vss boost nb} {XNb1 n 1 1 4 vss boost nb} {XNb n 1 1 1 vss nb nb}
            {XNk2 n 2 0.5 1 x2 vdd kg} {XMx2 n 2 0.5 1 vss pbst x2} {XDx2 n 2 0.5 1 vss x2 x2}
            {XS7n nl 0.5 0.15 1 vcm cb2t p1} {XS3n nl 0.5 0.15 1 von cb2t p2} {XS8n nl 0.5 0.15 1 ibias cb2b p1}
