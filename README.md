@@ -222,57 +222,78 @@ weights that each mismatch sample gives on transistors.
 
 ## Results
 
-The figures below come from the CI run of commit 817fe10 from a clean clone
-(`signoff run` of both configurations, SIGNOFF PASS for each). Each is the
-worst over the five corners (tt, ss_hot, ss_cold, ff_cold and ff_hot) or the
-mismatch samples of its row, with the bench and where it fell. Transistor
-rows run on `ota1` and `sc1` as Magic extracts them from the layout, with the
-other cells as schematics. `doc/datasheet.rst`, which `make datasheet` built
-from the same run, holds the full table, the error budget and the model's
-parameters at each corner.
+The figures below come from the CI run of commit 5ee9259 from a clean clone
+(`signoff run` of both configurations). Each is the worst over the five
+corners (tt, ss_hot, ss_cold, ff_cold and ff_hot) or the mismatch samples of
+its row, with the bench and where it fell. Transistor rows run on `ota1` and
+`sc1` as Magic extracts them from the layout, with the other cells as
+schematics. `doc/datasheet.rst`, which `make datasheet` built from the same
+run, holds the full table, the error budget and the model's parameters at
+each corner.
 
 | Row | Limit | Worst figure | Bench, where |
 |---|---|---|---|
-| settle | at most 80 ns | 71.6 ns | integ1_step, ff_hot (dsmon and integ1) |
-| release_ota1 | at most 1.1 | 1.016 | integ1_step, ss_hot |
-| gain_ota1 | at least 60 dB | 67.2 dB | ota1_ac, ss_hot |
-| pm_idle_ota1 | at least 50 deg | 59.0 deg | integ1_loop, ff_hot |
-| pm_boost_ota1 | at least 50 deg | 59.5 deg | integ1_loop, ff_hot |
-| pm_cm_ota1 | at least 45 deg | 63.9 deg | integ1_loop, ff_hot |
-| release_ota2 | at most 1.1 | 1.008 | integ2_step, ss_hot |
-| gain_ota2 | at least 60 dB | 66.0 dB | ota2_ac, ss_hot |
-| pm_idle_ota2 | at least 50 deg | 60.2 deg | integ2_loop, ff_hot |
-| pm_boost_ota2 | at least 50 deg | 61.9 deg | integ2_loop, ff_hot |
-| pm_cm_ota2 | at least 45 deg | 59.6 deg | integ2_loop, ff_hot |
-| function_tt | at most 1 %FS | 0.0098 %FS | modulator, tt |
-| function | at most 1 %FS | 0.107 %FS | modulator, ff_cold |
-| startup | at most 16 cycles | 3 cycles | modulator, tt |
-| power | at most 800 uW, typical | 383 uW | modulator, tt |
-| power_stretch | at most 400 uW, typical | 383 uW | modulator, tt |
-| offset_untrimmed | within 14 mV, 30 samples | -3.01 to +1.57 mV | offset, tt |
-| agreement | at most 0.5 %FS | 0.098 %FS | modulator with the model, ss_hot |
-| sndr | at least 72 dB | 76.0 dB | sndr (model), ss_hot |
-| sndr_stretch | at least 80 dB | 76.0 dB, open | sndr (model), ss_hot |
-| offset_calibrated | at most 0.6 mV, 30 samples | 0.237 mV | calibration (transistors, logic and model), tt |
+| settle | at most 80 ns | 68.9 ns | integ1_step, ss_hot (dsmon and integ1) |
+| release_ota1 | at most 1.1 | 0.999 | integ1_step, ss_cold |
+| gain_ota1 | at least 60 dB | 66.7 dB | ota1_ac, ss_hot |
+| pm_idle_ota1 | at least 50 deg | 52.8 deg | integ1_loop, ff_hot |
+| pm_boost_ota1 | at least 50 deg | 58.7 deg | integ1_loop, ss_cold |
+| pm_cm_ota1 | at least 45 deg | 65.0 deg | integ1_loop, ff_hot |
+| release_ota2 | at most 1.1 | 1.001 | integ2_step, tt |
+| gain_ota2 | at least 60 dB | 68.8 dB | ota2_ac, ff_hot |
+| pm_idle_ota2 | at least 50 deg | 58.5 deg | integ2_loop, ff_hot |
+| pm_boost_ota2 | at least 50 deg | 75.7 deg | integ2_loop, ff_hot |
+| pm_cm_ota2 | at least 45 deg | 47.2 deg | integ2_loop, ff_hot |
+| function_tt | at most 1 %FS | 0.107 %FS | modulator, tt |
+| function | at most 1 %FS | 0.107 %FS | modulator, tt |
+| startup | at most 16 cycles | 4 cycles | modulator, ss_cold |
+| power | at most 800 uW, typical | 306.8 uW | modulator, tt |
+| power_stretch | at most 400 uW, typical | 306.8 uW | modulator, tt |
+| offset_untrimmed | within 14 mV, 30 samples | -4.14 to +4.09 mV | offset, tt |
+| agreement | at most 0.5 %FS | 0.147 %FS | modulator with the model, ss_hot |
+| sndr | at least 72 dB | 76.3 dB | sndr (model), ff_hot |
+| sndr_stretch | at least 80 dB | 76.3 dB, open | sndr (model), ff_hot |
+| offset_calibrated | at most 0.6 mV, 30 samples | 0.248 mV | calibration (transistors, logic and model), tt |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0 and 0 | calibration_logic (RTL) |
 | flow_setup_slow, flow_hold_slow | at least 0 ns | 140.3 and 1.006 ns | calibration_flow (routed) |
 | flow_setup_fast, flow_hold_fast | at least 0 ns | 146.9 and 0.199 ns | calibration_flow (routed) |
 | flow_route, flow_antenna | no violation | 0 and 0 | calibration_flow (routed) |
 | switch_ron (own) | at most 1.3 kOhm | 1.14 kOhm | switch_ron, ss_cold |
-| cm_op_ota1, cm_op_ota2 (own) | at most 20 mV | 11.0 and 17.0 mV | ota1_ac and ota2_ac, ff_hot |
-| trim_step (own) | 0.46 to 0.55 mV | 0.466 to 0.548 mV | offset, ff_hot and ss_hot |
-| noise_budget (own, stretch) | at most 25 uV | 31.6 uV, open | noise, ff_hot |
-| release_ota1_mismatch, release_ota2_mismatch (own) | at most 1.1, 8 samples | 1.067 and 1.052 | integ1_step and integ2_step, tt |
-| cm_op_ota1_mismatch, cm_op_ota2_mismatch (own) | at most 20 mV, 8 samples | 12.0 and 19.9 mV | ota1_ac and ota2_ac, tt |
-| model_sign_weight (own) | -17.6 to -14.72 mV | -16.20 mV | characterisation, tt |
+| cm_op_ota1, cm_op_ota2 (own) | at most 20 mV | 6.98 and 6.60 mV | ota1_ac, ff_cold, and ota2_ac, ss_hot |
+| trim_step (own) | 0.46 to 0.55 mV | 0.463 to 0.545 mV | offset, ff_hot and ss_hot |
+| noise_budget (own, stretch) | at most 25 uV | 32.8 uV, open | noise, ff_hot |
+| slew_boost_ota1, slew_boost_ota2 (own) | at least 2.5 | 2.575 and 3.386 | integ1_slew and integ2_slew, ff_hot |
+| rectifier_release_ota1, rectifier_release_ota2 (own) | 0.9 to 1.1 | 0.975 and 0.964 | integ1_step, ss_hot, and integ2_step, ff_hot |
+| summing_coupling_ota1, summing_coupling_sc1 (own) | at most 0.5 fF | 0.20 and 0.45 fF | couplings (extracted netlists) |
+| release_ota1_mismatch, release_ota2_mismatch (own) | at most 1.1, 8 samples | 1.004 and 1.002 | integ1_step and integ2_step, tt |
+| cm_op_ota1_mismatch, cm_op_ota2_mismatch (own) | at most 20 mV, 8 samples | 16.9 and 8.1 mV | ota1_ac and ota2_ac, tt |
+| model_sign_weight (own) | -17.6 to -14.72 mV | -16.13 mV | characterisation, tt |
 
-The four planted faults (the trim top plates on the summing nodes, the trim
-sign bit on the wrong phase, an inverted calibration search and a unit
-capacitor on the wrong plate net) are each caught. What is still open is
-listed, with its reason, in `signoff/pending`, which CI prints. The design
-review of the plan is kept in `doc/design_review.rst`, the crossings of the
-operating ranges in `doc/crossings.rst`, and the failures met on the way in
-`doc/failures.rst`.
+The adaptive bias in the same run, with the idle supply of each amplifier
+from the balanced run of its step bench (the amplifier's own supply, its
+bias reference apart) and the tail current's peak during a full-scale step
+over its idle value from the slew bench:
+
+| Corner | ota1 idle | ota2 idle | ota1 slew ratio, tail peak | ota2 slew ratio, tail peak |
+|---|---|---|---|---|
+| tt | 81.4 uA | 45.4 uA | 2.72, 2.64 | 3.71, 4.00 |
+| ss_hot | 80.4 uA | 44.9 uA | 2.68, 2.65 | 3.80, 4.07 |
+| ss_cold | 77.9 uA | 45.6 uA | 2.78, 2.66 | 3.84, 4.31 |
+| ff_cold | 83.2 uA | 46.0 uA | 2.68, 2.61 | 3.54, 3.81 |
+| ff_hot | 87.4 uA | 45.5 uA | 2.57, 2.62 | 3.39, 3.71 |
+
+Before the redesign `ota1` idled at 121 uA and `ota2` at 60 uA at tt, and the
+modulator drew 383 uW at tt. The modulator's 306.8 uW misses the 300 uW that
+the redesign aimed at; the subtractors, the keep-alive and the second-stage
+sinks hold most of the idle current.
+
+The five planted faults (the trim top plates on the summing nodes, the trim
+sign bit on the wrong phase, an inverted calibration search, a unit
+capacitor on the wrong plate net and a boost mirror gated from the wrong
+replica diode) are each caught. What is still open is listed, with its
+reason, in `signoff/pending`, which CI prints. The design reviews are kept in
+`doc/design_review.rst`, the crossings of the operating ranges in
+`doc/crossings.rst`, and the failures met on the way in `doc/failures.rst`.
 
 ## Running
 
@@ -293,29 +314,12 @@ means that every failure is on the pending list.
 | `make records` | runs the calibration bench over 100 mismatch samples at tt, and the sndr bench on a record four times longer over 35 levels at every corner (outside CI, recorded in `doc/records.rst`) |
 | `make datasheet` | writes `doc/datasheet.rst` from the signoff runs in `build/signoff/dsmon/` and `build/signoff/integ1/` (`RUN=` and `INTEG1_RUN=` name others), after drawing the three plots above from the first run; it fails, naming every missing figure or file, rather than leave a blank |
 
-The CI run of commit 817fe10 from a clean clone, with an empty HOME, took
-25 min on 8 cores. Of that, the rows of the dsmon configuration took 1,333 s
-and its faults 145 s, while the integ1 configuration ran beside them. Its
-parts at tt, on the extracted core under the load of the whole run:
-
-| Bench | Time at tt |
-|---|---|
-| ota1_ac, ota2_ac | 51 s and 7 s, wall |
-| integ1_loop, integ2_loop | 140 s and 11 s, wall |
-| integ1_step, integ2_step (step run and balanced run) | 186 s and 43 s, wall |
-| offset | 69 s a mismatch sample on average, wall |
-| noise | 82 s, wall |
-| modulator | 233 s of ngspice CPU, then 301 s for the characterisation and the model |
-| sndr | 79 s for the characterisation (its noise deck, the others copied), 23 s for the model sweep |
-| calibration | 39 s of ngspice CPU a sample, and under 1 s of Icarus |
-| characterisation | 64 s of CPU (the offset deck at seven codes, the others copied) |
-| calibration_flow | 112 s of OpenROAD flow, wall |
-
-The slew benches and the step benches as they stand now were timed outside CI,
-one `signoff sim` at a time on a loaded machine. `integ1_slew` took 81 s of
-ngspice CPU at tt on the extracted core and `integ2_slew` 20 s, and
-`integ1_step`, whose balanced run now lasts 6.2 us instead of 3.8 us, took
-109 s of wall time at ss_hot on the extracted core.
+The CI run of commit 5ee9259 from a clean clone, with an empty HOME, took
+39 min on 8 cores (2,340 s, exit 0, SIGNOFF PASS for dsmon and integ1), against
+the 30 min that CI aims at. The rows of the dsmon configuration took 2,142 s
+and its faults 176 s, while the integ1 configuration ran
+beside them. Every bench simulates its own decks, and the command benches run
+up to `DSMON_JOBS` decks side by side (3 unless set).
 
 `make ron` sweeps the on-resistance of every switch against the level it
 passes at ss_cold and ss_hot and writes `doc/switch_ron.txt`. `.ci/run`
