@@ -1,4 +1,3 @@
-import os
 import resource
 import subprocess
 import sys
@@ -25,17 +24,14 @@ STARTUP_TOLERANCE = 0.05
 
 def main():
     try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except KeyError as missing:
-        print(f"modulator: environment variable {missing} is not set", file=sys.stderr)
+        corner = characterise.Corner()
+    except deck.DeckError as error:
+        print(f"modulator: {error}", file=sys.stderr)
         return 1
+    folder, vdd = corner.folder, corner.vdd
 
-    # the deck's title comes first, then the corner's models and the cells
-    title, body = (ROOT / "benches" / "modulator.sp").read_text().split("\n", 1)
-    (folder / "run.sp").write_text(f"{title}\n.include {header}\n.include {netlist}\n{body}")
+    deck_text = deck.compose((ROOT / "benches" / "modulator.sp").read_text(), corner.header, corner.netlist)
+    (folder / "run.sp").write_text(deck_text)
     (folder / ".spiceinit").write_text(
         "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
         f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
@@ -47,7 +43,7 @@ def main():
         transistor_run = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
                                           stderr=subprocess.STDOUT)
     try:
-        values = characterise.characterise(characterise.Corner(), trim=False, noise_term=False)
+        values = characterise.characterise(corner, trim=False, noise_term=False)
     except (deck.DeckError, ValueError, OSError) as error:
         transistor_run.wait()
         print(f"modulator: characterisation: {error}", file=sys.stderr)
