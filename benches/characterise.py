@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import argparse
 import os
-import re
 import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -47,10 +46,7 @@ class Corner(deck.Corner):
 
 
 def bench_text(name):
-    """A bench deck with its included bench bodies written out, so that its lines can be edited."""
-    text = (ROOT / "benches" / name).read_text()
-    return re.sub(r"^\.include (benches/\S+\.inc)\n", lambda match: (ROOT / match.group(1)).read_text(), text,
-                  flags=re.M)
+    return deck.bench_text(ROOT, name)
 
 
 def amplifier(corner, stage):

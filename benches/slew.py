@@ -24,19 +24,9 @@ EDGE = 5e-9
 WORKERS = int(os.environ.get("DSMON_JOBS", "3"))
 
 
-def step_deck(stage):
-    """The step bench's deck with its included bench body written out."""
-    name = "integ1_step.sp" if stage == 1 else "integ2_step.sp"
-    text = (ROOT / "benches" / name).read_text()
-    include = ".include benches/integ1_step.inc\n"
-    if include in text:
-        text = text.replace(include, (ROOT / "benches" / "integ1_step.inc").read_text())
-    return text
-
-
 def slew_deck(stage, balanced):
     """The step bench's network with warm-up cycles, one step up and one step down, and a short record."""
-    text = step_deck(stage)
+    text = deck.bench_text(ROOT, "integ1_step.sp" if stage == 1 else "integ2_step.sp")
     text = deck.edit(text, "start={ramp+10*period} stretch=1u bal=0",
                      f"start={{ramp+{WARMUP_CYCLES}*period}} stretch=1u bal={int(balanced)}")
     text = deck.replace_card(text, "Vclk", f"Vclk clk_a 0 pulse(0 {{vdd}} {{ramp}} 1n 1n {{period/2-1n}} {{period}} "

@@ -27,6 +27,13 @@ class Corner:
             raise DeckError(f"environment variable {missing} is not set") from None
 
 
+def bench_text(root, name):
+    """A bench deck with its included bench bodies written out, so that its lines can be edited."""
+    text = (Path(root) / "benches" / name).read_text()
+    return re.sub(r"^\.include (benches/\S+\.inc)\n", lambda match: (Path(root) / match.group(1)).read_text(), text,
+                  flags=re.M)
+
+
 def edit(text, old, new, count=1):
     """Replace old by new, which must occur exactly count times, so a deck that has changed stops the run."""
     found = text.count(old)
