@@ -42,6 +42,14 @@ MODEL_FIGURES = {"modulator.model_agreement_pct_fs"}
 NETLISTS = {"schematic": "schematic", "configured": "extracted", "layout": "extracted"}
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 
+# the calibration runs once after reset and holds its code, so its residual holds where the code was found
+HELD_CODE = ("The code is held until the next reset. The calibrated offset is the residual at the temperature "
+             "and supply of the calibration, and it drifts when the temperature moves afterwards. A code found "
+             "at 27 C leaves more than 0.6 mV at 110 C on the mismatch samples with the largest offsets, so the "
+             "calibration is repeated, by a reset, after a large change of temperature.")
+# conditions printed beside a row's corner where the row holds at fewer conditions than the corner's
+WHERE_NOTES = {"offset_calibrated": "at the calibration's own temperature and supply"}
+
 FIGURES = [
     ("sndr_sweep.png", "Peak SNDR of the model against input level at tt"),
     ("spectrum.png", "Output spectrum of the model at the level of peak SNDR at tt"),
@@ -287,6 +295,8 @@ def result_rows(config, run, problems):
             if drawn:
                 view = f"extracted {', '.join(drawn)}"
         unit = f" {entry['unit']}" if entry["unit"] else ""
+        if spec["name"] in WHERE_NOTES:
+            where = f"{where}, {WHERE_NOTES[spec['name']]}"
         rows.append([spec["name"], limit_text(spec), entry["value"] + unit, where, view, status,
                      f"{bench}, {run.name}"])
     return rows
@@ -509,7 +519,7 @@ def build(run, integ1, config, integ1_config, drawing, problems, folder=ROOT / "
         "are two-stage Miller OTAs with a current-subtractor adaptive bias, which idles at a low tail current "
         "and boosts only while the input pair is unbalanced. At start-up the calibration logic raises cal, "
         "which shorts the input, filters the bitstream with a sinc2 over 1,024 cycles for each trial code and "
-        "binary-searches the 6-bit trim code of the first integrator.",
+        "binary-searches the 6-bit trim code of the first integrator. " + HELD_CODE,
         "",
     ]
 

@@ -312,6 +312,12 @@ the CI run that the README's results give.
        peaks at twice its idle or more, and a step that does not is an error.
      - The ``characterisation``, ``modulator`` and ``sndr`` benches at every
        corner; ``tests/test_blocks.py``.
+   * - 24
+     - The calibrated offset read as holding at every corner, but the held
+       code fits only the calibration's temperature and supply.
+     - a warmed monitor may exceed 0.6 mV
+     - The documents say so; a reset recalibrates.
+     - None: documents only, no bench.
 
 The same review's cases on the trim step of the undrawn unit, the model's
 feedback factor, the model rows that cannot fail and the model slips that no

@@ -202,7 +202,12 @@ characterisation decks in its own run folder, `DSMON_JOBS` of them at a time
 high, filters the bitstream with a sinc2 over 1,024 cycles for each trial
 code, searches the six trim bits from the sign bit down, chooses between the
 last code and its neighbour, and then releases cal with done high and the
-code held. A whole calibration takes 7,168 cycles (1.43 ms).
+code held. The code is held until the next reset. The calibrated offset is
+the residual at the temperature and supply of the calibration, and it drifts
+when the temperature moves afterwards. A code found at 27 C leaves more than
+0.6 mV at 110 C on the mismatch samples with the largest offsets, so the
+calibration is repeated, by a reset, after a large change of temperature. A
+whole calibration takes 7,168 cycles (1.43 ms).
 
 | Port | Direction | Meaning |
 |---|---|---|
@@ -253,7 +258,7 @@ each corner.
 | agreement | at most 0.5 %FS | 0.147 %FS | modulator with the model, ss_hot |
 | sndr | at least 72 dB | 76.3 dB | sndr (model), ff_hot |
 | sndr_stretch | at least 80 dB | 76.3 dB, open | sndr (model), ff_hot |
-| offset_calibrated | at most 0.6 mV, 30 samples | 0.248 mV | calibration (transistors, logic and model), tt |
+| offset_calibrated | at most 0.6 mV, 30 samples | 0.248 mV | calibration (transistors, logic and model), tt, at the calibration's own temperature and supply |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0 and 0 | calibration_logic (RTL) |
 | flow_setup_slow, flow_hold_slow | at least 0 ns | 140.3 and 1.006 ns | calibration_flow (routed) |
 | flow_setup_fast, flow_hold_fast | at least 0 ns | 146.9 and 0.199 ns | calibration_flow (routed) |
