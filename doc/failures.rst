@@ -396,6 +396,15 @@ Common-mode search landing off its bracket
    20 mV of each other, and starts again from the bracket's upper end and
    middle when they do not. A level with one rectifier boosted is an error.
 
+Modulator bench time-out in CI
+   From a clean clone of commit 0085b1b, CI failed because the ``modulator``
+   bench's transistor run at tt and ff_cold had not finished within the
+   bench's 20-minute limit (tt had reached 28.9 of 29.8 us), while the other
+   corners ended after 19 minutes. The five corners run side by side, each
+   with three characterisation decks beside its transistor run, so about 20
+   ngspice runs share the 8 cores. The bench's limit is now 40 minutes; the
+   deck is unchanged.
+
 Model and logic
 ---------------
 
