@@ -319,11 +319,14 @@ means that every failure is on the pending list.
 | `make records` | runs the calibration bench over 100 mismatch samples at tt, and the sndr bench on a record four times longer over 35 levels at every corner (outside CI, recorded in `doc/records.rst`) |
 | `make datasheet` | writes `doc/datasheet.rst` from the signoff runs in `build/signoff/dsmon/` and `build/signoff/integ1/` (`RUN=` and `INTEG1_RUN=` name others), after drawing the three plots above from the first run; it fails, naming every missing figure or file, rather than leave a blank |
 
-The CI run of commit 5ee9259 from a clean clone, with an empty HOME, took
-39 min on 8 cores (2,340 s, exit 0, SIGNOFF PASS for dsmon and integ1), against
-the 30 min that CI aims at. The rows of the dsmon configuration took 2,142 s
-and its faults 176 s, while the integ1 configuration ran
-beside them. Every bench simulates its own decks, and the command benches run
+The CI run of commit ae2f609 from a clean clone, with an empty HOME, took
+53 min on 8 cores (3,169 s, exit 0, SIGNOFF PASS for dsmon and integ1), against
+the 30 min that CI aims at. The rows of the dsmon configuration took 2,909 s
+and its faults 219 s, while the integ1 configuration ran beside them; the
+modulator bench took 15 min at each corner. The datasheet that
+`make datasheet` builds from that run differs from the committed one only in
+its first line, which names the run: the runs of ae2f609 and 5ee9259 gave
+the same figures. Every bench simulates its own decks, and the command benches run
 up to `DSMON_JOBS` decks side by side (3 unless set).
 
 `make ron` sweeps the on-resistance of every switch against the level it
